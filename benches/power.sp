@@ -1,0 +1,28 @@
+okaloop power: supply power while converting, 40 MHz and 20 MHz modes
+.param period=25n halfmode=0 trim=6 release_time=0.1u
+.include $ROOT/benches/modulator.inc
+
+* -6 dBFS tone near a third of the band
+Vinp input_p 0 sin(0.8 0.1 400k)
+Vinn input_n 0 sin(0.8 -0.1 400k)
+
+.control
+set num_threads=1
+
+* 40 MHz mode: average over 2.5 us after a 2.5 us start
+tran 0.2n 5u 0 2n
+let supply = v(vdd)[0]
+meas tran current40 avg i(vdd) from=2.5u to=5u
+let p40 = -1e3 * supply * current40
+
+* 20 MHz mode: mode and clock change with the modulator powered down at the start of the run
+alter vhalf dc = $&supply
+alter @vclock[pulse] = [ 0 $&supply 0 100p 100p 24.9n 50n ]
+tran 0.4n 7.5u 0 4n
+meas tran current20 avg i(vdd) from=2.5u to=7.5u
+let p20 = -1e3 * supply * current20
+
+echo "p40_mw = $&p40"
+echo "p20_mw = $&p20"
+.endc
+.end

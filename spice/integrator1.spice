@@ -1,0 +1,30 @@
+* First integrator: R_in banks, op-amp, trimmed C1 banks with hold switches
+.subckt integrator1 inp inn vgp vgn outp outn vcm ibias half half_b pd pd_b hold hold_b
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss length_in=169 scale=1
+
+* input resistors
+Xrinp inp vgp half half_b vdd vss resistor_bank length={length_in}
+Xrinn inn vgn half half_b vdd vss resistor_bank length={length_in}
+
+Xop vgp vgn outp outn vcm ibias half half_b pd pd_b vdd vss opamp scale={scale}
+
+* integrating capacitors
+Xc1p outn vgp trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss capacitor_bank
+Xc1n outp vgn trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss capacitor_bank
+
+* hold switches across C1
+* wide enough to empty C1 within 10 ns
+XNHP outn hold vgp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* twice the NMOS width
+XPHP outn hold_b vgp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matched to XNHP
+XNHN outp hold vgn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched to XPHP
+XPHN outp hold_b vgn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+Cwire1 vgp vss 5f
+Cwire2 vgn vss 5f
+Cwire3 outp vss 5f
+Cwire4 outn vss 5f
+.ends integrator1

@@ -1,0 +1,46 @@
+* okaloop: second-order continuous-time delta-sigma modulator, 3-bit flash, 40 MHz and 20 MHz modes
+.subckt okaloop inp inn clk half pd trim0 trim1 trim2 trim3 vrefp vrefn
++ d0 d1 d2 d3 d4 d5 d6 vdd vss
++ length_in=170 length_12=241 length_z=109 op1_scale=1 op2_scale=1.2
+
+* control complements
+Xhalf half vss vss vdd vdd half_b sky130_fd_sc_hd__inv_1
+Xpd pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1
+Xtrim0 trim0 vss vss vdd vdd trim0_b sky130_fd_sc_hd__inv_1
+Xtrim1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__inv_1
+Xtrim2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__inv_1
+Xtrim3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__inv_1
+
+* hold: power-down, or the bias not ready yet
+Xhold pd_b ready vss vss vdd vdd hold sky130_fd_sc_hd__nand2_1
+Xhold_b hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
+
+Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready pd pd_b vdd vss bias
++ dac2_scale=0.9475
+
+* loop filter
+Xint1 inp inn vg1p vg1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator1
++ length_in={length_in} scale={op1_scale}
+Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator2
++ length_12={length_12} length_z={length_z} scale={op2_scale}
+
+Xquant x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 ibias_quant half half_b pd pd_b vdd vss quantizer
+
+Xretime q0 q1 q2 q3 q4 q5 q6 clk hold_b d0 d1 d2 d3 d4 d5 d6
++ bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b vdd vss retiming
+
+* feedback DACs: a high bit sinks from the positive virtual ground, so out_plus goes to the negative one.
+* They start with the bias; until ready the C1 and C2 shorts carry their current and the registers hold the code at zero.
+Xdac1 vg1n vg1p bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b
++ iref_dac1 half half_b pd pd_b vdd vss dac
+Xdac2 vg2n vg2p bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b
++ iref_dac2 half half_b pd pd_b vdd vss dac
+
+* estimated wire loads between blocks
+Cwire_x1p x1p vss 10f
+Cwire_x1n x1n vss 10f
+Cwire_x2p x2p vss 15f
+Cwire_x2n x2n vss 15f
+.ends okaloop
