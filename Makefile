@@ -9,7 +9,7 @@ all: test
 
 # the modulator at typical: DC transfer in the 40 MHz mode
 typical:
-	signoff sim $(CONFIG) xfer40 --corner tt
+	signoff sim $(CONFIG) xfer40 --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -22,9 +22,9 @@ sweep:
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70 --clock 20e6
 
-# 8192-sample transistor spectrum at typical, 40 MHz mode (about half an hour)
+# 8192-sample transistor spectrum at typical, 40 MHz mode (about seven CPU hours)
 spectrum:
-	signoff sim signoff/spectrum.toml spectrum40 --corner tt
+	signoff sim $(CONFIG) spectrum40 --corner tt --samples 0
 
 clean:
 	rm -rf build

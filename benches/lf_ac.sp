@@ -83,7 +83,7 @@ set half_volts = "$&half_supply"
 ac dec 10 625k 20Meg
 let input40 = v(x2p) - v(x2n)
 set ac40 = $curplot
-tran 0.5n 2.2u
+tran 1n 2.2u 0 1n
 linearize v(x2p) v(x2n)
 let pulse40 = v(x2p) - v(x2n)
 set tran40 = $curplot
@@ -100,7 +100,7 @@ alter @vstep_b[pulse] = [ $half_volts 0 1u 100p 100p 49.9n 100u ]
 ac dec 10 312.5k 10Meg
 let input20 = v(x2p) - v(x2n)
 set ac20 = $curplot
-tran 1n 4.4u
+tran 2n 4.4u 0 2n
 linearize v(x2p) v(x2n)
 let pulse20 = v(x2p) - v(x2n)
 let time20 = time
@@ -132,6 +132,8 @@ while k <= 15
   let ratio_db = 10 * log10((real20 ^ 2 + imag20 ^ 2) / (4 * (real40 ^ 2 + imag40 ^ 2)))
   let angle = (atan(imag20 / real20) - atan(imag40 / real40)) * 180 / pi
   let angle = angle - 180 * floor((angle + 90) / 180)
+  let f40 = w40 / (2 * pi)
+  echo "DAC path at $&f40 Hz (40 MHz mode): $&ratio_db dB, $&angle deg"
   let gain_dac = max(gain_dac, abs(ratio_db))
   let phase_dac = max(phase_dac, abs(angle))
   let k = k + 1

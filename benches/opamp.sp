@@ -1,7 +1,7 @@
 okaloop op-amp: open-loop gain, unity-gain frequency, supply current, output swing
 .include $ROOT/spice/opamp.spice
 
-.param scale=1
+.param scale=1 compensation=2.5 degeneration=7
 vsup vdd 0 {vdd}
 vcm vcm 0 0.8
 ibias 0 ib 10u
@@ -19,7 +19,7 @@ einpac inpac vcm vin 0 0.5
 einnac innac vcm vin 0 -0.5
 einp inp inpac fb 0 -0.5
 einn inn innac fb 0 0.5
-Xop inp inn outp outn vcm ib half half_b pd pd_b vdd 0 opamp scale={scale}
+Xop inp inn outp outn vcm ib half half_b pd pd_b vdd 0 opamp scale={scale} compensation={compensation} degeneration={degeneration}
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -8,30 +8,34 @@ Vinn input_n 0 0.8
 
 .control
 set num_threads=1
-tran 0.2n 15.2u 0 2n
+tran 25n 15.2u 0 2n
 
-let ones = (v(d0) + v(d1) + v(d2) + v(d3) + v(d4) + v(d5) + v(d6)) / v(vdd)
-linearize ones
-let value = (2 * round(ones) - 7) / 7
+let supply = v(vdd)[0]
+set supply_volts = "$&supply"
+linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+let ones = (v(d0) + v(d1) + v(d2) + v(d3) + v(d4) + v(d5) + v(d6)) / $supply_volts
+let value = (2 * floor(ones + 0.5) - 7) / 7
+let count = 0
 let count = length(value)
 
-* final value: mean of the last 512 cycles
-let final = mean(value[count - 512, count - 1])
+* final value: mean of the last 512 cycles; a record too short gives no figure
+if count > 600
+  let final = mean(value[count - 512, count - 1])
 
 * last 32-cycle window whose average lies more than 1% FS from the final value
-let release = 4
-let last_bad = release
-let index = release + 31
-while index < count
-  let window = mean(value[index - 31, index])
-  if abs(window - final) > 0.01
-    let last_bad = index
+  let release = 4
+  let last_bad = release
+  let index = release + 31
+  while index < count
+    let window = mean(value[index - 31, index])
+    if abs(window - final) > 0.01
+      let last_bad = index
+    end
+    let index = index + 1
   end
-  let index = index + 1
+  let settle = (last_bad + 1 - release) * 25e-3
+  echo "final average $&final (fraction of FS), last window outside 1% ends at sample $&last_bad"
+  echo "settle_us = $&settle"
 end
-let settle = (last_bad + 1 - release) * 25e-3
-
-echo "final average $&final (fraction of FS), last window outside 1% ends at sample $&last_bad"
-echo "settle_us = $&settle"
 .endc
 .end

@@ -10,6 +10,12 @@ XNB out inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 XPA mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPB out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* compensation: 2 pF on the dominant node, the mirror gates, for 45 degrees and more
+XC1 out vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC2 out vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC3 out vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XC4 out vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * power-down: output and mirror gates to vdd
 XPP1 out pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPP2 mirror pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

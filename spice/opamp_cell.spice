@@ -1,5 +1,5 @@
 * One cell of the feedforward two-stage fully differential op-amp
-.subckt opamp_cell inp inn outp outn first_p first_n ffd_p ffd_n second_p second_n cmfb ibias enable enable_b vdd vss scale=1
+.subckt opamp_cell inp inn outp outn first_p first_n ffd_p ffd_n second_p second_n cmfb ibias enable enable_b vdd vss scale=1 compensation=1 degeneration=1
 
 * Every current-carrying device has its own source switch, so a cut cell keeps its
 * gates and drains on the joined nodes but conducts nothing: all conductances halve.
@@ -23,10 +23,10 @@ XM1N first_n inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w={10*scale} l=0.25 nf=1 
 XM3P first_p first_p load3p vdd sky130_fd_pr__pfet_01v8_lvt w={3*scale} l=1 nf=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}
 * matched to M3P
 XM3N first_n first_n load3n vdd sky130_fd_pr__pfet_01v8_lvt w={3*scale} l=1 nf=1 ad={0.87*scale} as={0.87*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}
-* 0.87x of the diode: raises the differential gain
-XM4P first_p first_n load4p vdd sky130_fd_pr__pfet_01v8_lvt w={2.6*scale} l=1 nf=1 ad={0.29*2.6*scale} as={0.29*2.6*scale} pd={2*(2.6*scale+0.29)} ps={2*(2.6*scale+0.29)}
+* 0.97x of the diode for 55 dB at ff, within 3% of the ratio where the stage latches
+XM4P first_p first_n load4p vdd sky130_fd_pr__pfet_01v8_lvt w={2.9*scale} l=1 nf=1 ad={0.29*2.9*scale} as={0.29*2.9*scale} pd={2*(2.9*scale+0.29)} ps={2*(2.9*scale+0.29)}
 * matched to M4P
-XM4N first_n first_p load4n vdd sky130_fd_pr__pfet_01v8_lvt w={2.6*scale} l=1 nf=1 ad={0.29*2.6*scale} as={0.29*2.6*scale} pd={2*(2.6*scale+0.29)} ps={2*(2.6*scale+0.29)}
+XM4N first_n first_p load4n vdd sky130_fd_pr__pfet_01v8_lvt w={2.9*scale} l=1 nf=1 ad={0.29*2.9*scale} as={0.29*2.9*scale} pd={2*(2.9*scale+0.29)} ps={2*(2.9*scale+0.29)}
 * source switches, a few mV at ss
 XS3P load3p enable_b vdd vdd sky130_fd_pr__pfet_01v8 w={2*scale} l=0.15 nf=1 ad={0.58*scale} as={0.58*scale} pd={2*(2*scale+0.29)} ps={2*(2*scale+0.29)}
 XS3N load3n enable_b vdd vdd sky130_fd_pr__pfet_01v8 w={2*scale} l=0.15 nf=1 ad={0.58*scale} as={0.58*scale} pd={2*(2*scale+0.29)} ps={2*(2*scale+0.29)}
@@ -34,12 +34,13 @@ XS4P load4p enable_b vdd vdd sky130_fd_pr__pfet_01v8 w={2*scale} l=0.15 nf=1 ad=
 XS4N load4n enable_b vdd vdd sky130_fd_pr__pfet_01v8 w={2*scale} l=0.15 nf=1 ad={0.58*scale} as={0.58*scale} pd={2*(2*scale+0.29)} ps={2*(2*scale+0.29)}
 
 * differential compensation cap: sets the feedforward zero below the crossover
-XCC0 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC1 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC2 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC3 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC4 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCC5 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* compensation stretches each unit; scale leaves it alone
+XCC0 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l={4.85*compensation}
+XCC1 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l={4.85*compensation}
+XCC2 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l={4.85*compensation}
+XCC3 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l={4.85*compensation}
+XCC4 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l={4.85*compensation}
+XCC5 first_p first_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l={4.85*compensation}
 
 * gm2 output devices
 * 2.5x the diode, class-AB standing current
@@ -59,8 +60,9 @@ XMT3N source_n tailgate vss vss sky130_fd_pr__nfet_01v8 w={4*scale} l=1 nf=1 ad=
 XM9P ffd_n inp source_p vss sky130_fd_pr__nfet_01v8_lvt w={4*scale} l=0.5 nf=1 ad={0.29*4*scale} as={0.29*4*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}
 * matched to M9P
 XM9N ffd_p inn source_n vss sky130_fd_pr__nfet_01v8_lvt w={4*scale} l=0.5 nf=1 ad={0.29*4*scale} as={0.29*4*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}
-* light degeneration: more gm3 pulls the feedforward zero under the op-amp 2 crossover
-XRDEG source_p source_n vss sky130_fd_pr__res_high_po_0p35 l={4/scale}
+* light degeneration: more gm3 pulls the feedforward zero under the op-amp 2 crossover;
+* degeneration lengthens it to lower gm3 and the crossover where the feedback factor is high
+XRDEG source_p source_n vss sky130_fd_pr__res_high_po_0p35 l={4*degeneration/scale}
 * diode, 10 uA; short so the cut cell's gate capacitance barely moves its pole
 XM11P ffd_p ffd_p mirror11p vdd sky130_fd_pr__pfet_01v8_lvt w={2.8*scale} l=0.35 nf=1 ad={0.29*2.8*scale} as={0.29*2.8*scale} pd={2*(2.8*scale+0.29)} ps={2*(2.8*scale+0.29)}
 * matched to M11P

@@ -1,0 +1,91 @@
+"""Known-answer runs of the benches' own measurements on a programmed output code."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests" / "cases" / "synthetic_modulator.inc"
+INCLUDE = ".include $ROOT/benches/modulator.inc"
+
+# cycle index k, counted from the half period where the registers change
+CYCLE = "floor(time/{period} - 0.5)"
+EVERY_FOURTH = f"(({CYCLE}) - 4*floor(({CYCLE})/4) == 0)"
+
+
+def run_deck(tmp_path, bench, code, drop=None):
+    """Run a bench with the stand-in fixture and return its figures."""
+    fixture = FIXTURE.read_text().replace("CODE", f"({code})")
+    if drop:
+        fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith(drop))
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert INCLUDE in deck
+    deck = deck.replace(INCLUDE, ".param vdd=1.8\n" + fixture)
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def period_of(bench):
+    return 50e-9 if bench.endswith("20") else 25e-9
+
+
+@pytest.mark.parametrize("bench, switch", [("dc40", "5.5u"), ("dc20", "10.0u")])
+def test_dc_error_is_zero_at_exact_levels(tmp_path, bench, switch):
+    # codes 6,5,5,5 average +0.5 FS; codes 1,2,2,2 average -0.5 FS
+    every_fourth = EVERY_FOURTH.format(period=period_of(bench))
+    code = f"time < {switch} ? 5 + {every_fourth} : 2 - {every_fourth}"
+    figures = run_deck(tmp_path, bench, code.replace("{period}", str(period_of(bench))))
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["swing_v"] == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("bench", ["dc40", "dc20"])
+def test_dc_error_takes_the_worse_level_whichever_it_is(tmp_path, bench):
+    # constant code 5 (3/7 FS): 7.1% off at +50%, 92.9% off at -50%
+    assert run_deck(tmp_path, bench, "5")["error_pct"] == pytest.approx(92.857, abs=0.01)
+    # constant code 2 (-3/7 FS): the worse level is now +50%
+    assert run_deck(tmp_path, bench, "2")["error_pct"] == pytest.approx(92.857, abs=0.01)
+    # constant code 4 (1/7 FS)
+    assert run_deck(tmp_path, bench, "4")["error_pct"] == pytest.approx(64.286, abs=0.01)
+
+
+@pytest.mark.parametrize("bench", ["xfer40", "xfer20"])
+def test_transfer_error_takes_the_worst_of_five(tmp_path, bench):
+    # constant code 4 (1/7 FS): worst at -70% FS, 84.3%
+    assert run_deck(tmp_path, bench, "4")["error_pct"] == pytest.approx(84.286, abs=0.01)
+    # constant code 7 (full scale): worst at -70% FS, 170%
+    assert run_deck(tmp_path, bench, "7")["error_pct"] == pytest.approx(170.0, abs=0.01)
+
+
+def test_wakeup_reads_the_end_of_the_last_window_off_final(tmp_path):
+    # code 0 until 0.9875 us, then 3 and 4 alternately: the first clean window ends at sample 71
+    code = f"time < 0.9875u ? 0 : 3 + ({CYCLE.format(period=25e-9)} - 2*floor({CYCLE.format(period=25e-9)}/2))"
+    figures = run_deck(tmp_path, "wakeup", code)
+    assert figures["settle_us"] == pytest.approx((71 - 4) * 0.025, abs=1e-6)
+
+
+def test_power_reads_the_supply_load(tmp_path):
+    figures = run_deck(tmp_path, "power", "4")
+    # 1.8 V across 1 kOhm
+    assert figures["p40_mw"] == pytest.approx(3.24, rel=1e-3)
+    assert figures["p20_mw"] == pytest.approx(3.24, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench, figure", [("dc40", "error_pct"), ("xfer40", "error_pct"),
+                                           ("wakeup", "settle_us")])
+def test_a_missing_output_bit_gives_no_figure(tmp_path, bench, figure):
+    figures = run_deck(tmp_path, bench, "4", drop="Bd6")
+    assert figure not in figures
