@@ -9,7 +9,7 @@ Vinn input_n 0 pwl(0 0.8 0.8u 0.8 2.4u 0.6 9.2u 0.6 10.8u 1.0)
 
 .control
 set num_threads=1
-tran 50n 17.65u 0 4n
+tran 50n 17.65u 0 8n
 
 * largest integrator output over the whole run
 let swing1 = vecmax(abs(v(xdut.x1p) - v(xdut.x1n)))

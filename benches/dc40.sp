@@ -9,7 +9,7 @@ Vinn input_n 0 pwl(0 0.8 0.8u 0.8 1.6u 0.6 5.0u 0.6 5.8u 1.0)
 
 .control
 set num_threads=1
-tran 25n 9.225u 0 2n
+tran 25n 9.225u 0 4n
 
 * largest integrator output over the whole run
 let swing1 = vecmax(abs(v(xdut.x1p) - v(xdut.x1n)))

@@ -5,7 +5,6 @@ okaloop lf_ac: loop-filter response of the 20 MHz mode at f against the 40 MHz m
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/dac.spice
-.param length_in=170 length_12=241 length_z=109
 
 * supply and references through their source resistance
 Vdd vdd 0 {vdd}
@@ -39,27 +38,29 @@ Vinn input_n 0 dc 0.8 ac 0.5 180
 Rinp input_p inp 50
 Rinn input_n inn 50
 
-* DAC bits held at mid-rail, so every unit splits its current evenly and the loop needs no
-* quantizer to sit at zero; bit 3 of both DACs steps to a full code for one period
+* DAC code: three units high, three low and one at mid-rail, so the loop sits at zero without a
+* quantizer; bit 3 steps from low to high for one period, a full two-unit step
+Vhigh high_source 0 {vdd}
+Rhigh high_source high 100
+Rlow 0 low 100
 Vmid mid_source 0 {vdd/2}
 Rmid mid_source mid 100
-Vstep step_source 0 pulse({vdd/2} {vdd} 0.5u 100p 100p 24.9n 100u)
+Vstep step_source 0 pulse(0 {vdd} 0.5u 100p 100p 24.9n 100u)
 Rstep step_source step 100
-Vstep_b step_b_source 0 pulse({vdd/2} 0 0.5u 100p 100p 24.9n 100u)
+Vstep_b step_b_source 0 pulse({vdd} 0 0.5u 100p 100p 24.9n 100u)
 Rstep_b step_b_source step_b 100
 
 Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready pd pd_b vdd 0 bias
 + dac2_scale=0.9475
 
 Xint1 inp inn vg1p vg1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
-+ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator1 length_in={length_in}
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator1
 Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator2
-+ length_12={length_12} length_z={length_z}
 
-Xdac1 vg1n vg1p mid mid mid step mid mid mid mid mid mid step_b mid mid mid
+Xdac1 vg1n vg1p high high high step low low mid low low low step_b high high mid
 + iref_dac1 half half_b pd pd_b vdd 0 dac
-Xdac2 vg2n vg2p mid mid mid step mid mid mid mid mid mid step_b mid mid mid
+Xdac2 vg2n vg2p high high high step low low mid low low low step_b high high mid
 + iref_dac2 half half_b pd pd_b vdd 0 dac
 
 * the quantizer loads x2
@@ -95,8 +96,8 @@ alter rleak1p = 2Meg
 alter rleak1n = 2Meg
 alter rleak2p = 2Meg
 alter rleak2n = 2Meg
-alter @vstep[pulse] = [ $half_volts $supply_volts 1u 100p 100p 49.9n 100u ]
-alter @vstep_b[pulse] = [ $half_volts 0 1u 100p 100p 49.9n 100u ]
+alter @vstep[pulse] = [ 0 $supply_volts 1u 100p 100p 49.9n 100u ]
+alter @vstep_b[pulse] = [ $supply_volts 0 1u 100p 100p 49.9n 100u ]
 ac dec 10 312.5k 10Meg
 let input20 = v(x2p) - v(x2n)
 set ac20 = $curplot

@@ -54,5 +54,5 @@ Xload4 d4 0 0 vdd vdd out4 sky130_fd_sc_hd__buf_1
 Xload5 d5 0 0 vdd vdd out5 sky130_fd_sc_hd__buf_1
 Xload6 d6 0 0 vdd vdd out6 sky130_fd_sc_hd__buf_1
 
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdd)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd) i(vdd)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ready)

@@ -110,7 +110,8 @@ vrefp vrefp 0 1.1
 vrefn vrefn 0 0.5
 Xcore vrefp vrefn vcmbias bop1 bop2 bquant bdac1 bdac2 ready refgate refnode nbias pd pd_b vdd 0 bias_core
 Xamp refdrive refnode vrefp nbias pd_b vdd 0 bias_amp
-Xref refnode vrefn 0 vdd vdd 0 resistor_bank length=340
+Xref_upper refnode refmiddle 0 vdd vdd 0 resistor_bank length=169
+Xref_lower vrefn refmiddle 0 vdd vdd 0 resistor_bank length=169
 * consumers' diodes
 XLop1 bop1 bop1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLop2 bop2 bop2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,7 @@ Vinn input_n 0 sin(0.8 -0.2 405.2734375k 1.5u)
 
 .control
 set num_threads=1
-tran 25n 213.2u 0 2n
+tran 25n 213.2u 0 4n
 
 * one code a period, 256 periods of start-up first
 let supply = v(vdd)[0]

@@ -8,7 +8,7 @@ Vinn input_n 0 0.8
 
 .control
 set num_threads=1
-tran 25n 15.2u 0 2n
+tran 25n 15.0u 0 4n
 
 let supply = v(vdd)[0]
 set supply_volts = "$&supply"

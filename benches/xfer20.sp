@@ -10,7 +10,7 @@ Vinn input_n 0 pwl(0 0.8 0.8u 0.8 2.4u 1.08 9.2u 1.08 10.8u 0.94 17.6u 0.94 19.2
 
 .control
 set num_threads=1
-tran 50n 42.85u 0 4n
+tran 50n 42.85u 0 8n
 
 * the code in the middle of each output period
 let supply = v(vdd)[0]

@@ -10,7 +10,7 @@ Vinn input_n 0 pwl(0 0.8 0.8u 0.8 1.6u 1.08 5.0u 1.08 5.8u 0.94 9.2u 0.94 10.0u 
 
 .control
 set num_threads=1
-tran 25n 21.825u 0 2n
+tran 25n 21.825u 0 4n
 
 * the code in the middle of each output period
 let supply = v(vdd)[0]

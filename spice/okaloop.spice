@@ -1,7 +1,6 @@
 * okaloop: second-order continuous-time delta-sigma modulator, 3-bit flash, 40 MHz and 20 MHz modes
 .subckt okaloop inp inn clk half pd trim0 trim1 trim2 trim3 vrefp vrefn
 + d0 d1 d2 d3 d4 d5 d6 vdd vss
-+ length_in=170 length_12=241 length_z=109 op1_scale=1 op2_scale=1.2
 
 * control complements
 Xhalf half vss vss vdd vdd half_b sky130_fd_sc_hd__inv_1
@@ -21,10 +20,8 @@ Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready 
 * loop filter
 Xint1 inp inn vg1p vg1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator1
-+ length_in={length_in} scale={op1_scale}
 Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator2
-+ length_12={length_12} length_z={length_z} scale={op2_scale}
 
 Xquant x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 ibias_quant half half_b pd pd_b vdd vss quantizer
 

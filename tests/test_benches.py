@@ -22,7 +22,11 @@ def run_deck(tmp_path, bench, code, drop=None):
         fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith(drop))
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert INCLUDE in deck
-    deck = deck.replace(INCLUDE, ".param vdd=1.8\n" + fixture)
+    # keep the real fixture's save list, so a vector it does not save is missed here too
+    saves = [line for line in (ROOT / "benches" / "modulator.inc").read_text().splitlines()
+             if line.startswith(".save")]
+    assert saves
+    deck = deck.replace(INCLUDE, "\n".join([".param vdd=1.8", fixture, *saves]))
     path = tmp_path / f"{bench}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
