@@ -11,9 +11,10 @@ Vinn input_n 0 pwl(0 0.8 0.8u 0.8 2.4u 0.6 9.2u 0.6 10.8u 1.0)
 set num_threads=1
 tran 50n 17.65u 0 8n
 
-* largest integrator output over the whole run
-let swing1 = vecmax(abs(v(xdut.x1p) - v(xdut.x1n)))
-let swing2 = vecmax(abs(v(xdut.x2p) - v(xdut.x2n)))
+* largest integrator output from power-down release on
+let released = time ge 0.1u
+let swing1 = vecmax(released * abs(v(xdut.x1p) - v(xdut.x1n)))
+let swing2 = vecmax(released * abs(v(xdut.x2p) - v(xdut.x2n)))
 let swing = max(swing1, swing2)
 echo "swing_v = $&swing"
 

@@ -70,8 +70,11 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - Power-down release frees C1 and C2 about 0.3 us before the DAC current exists, so the start
        state is random.
      - high
-     - A ready signal from the bias keeps C1 and C2 shorted and the DACs and registers off until the
-       bias currents have settled.
+     - A ready signal from the bias starts a sequence on falling clock edges: the registers are
+       freed first and the C1 and C2 shorts three edges later. While C2 is shorted, DAC2 through Rz
+       closes a loop around the quantizer that settles to codes 3 and 4, so the integrators never
+       start from the reset code of zero. The DACs start with the bias, and the shorts carry their
+       current until then.
      - wakeup, bias_startup
      - runs now
    * - R8
@@ -98,7 +101,8 @@ whether that cover runs now or arrives with the corner work, the layout or the m
    * - R11
      - R_ref had no switch, so the input gate's resistance entered the full scale.
      - medium
-     - R_ref is built from the same resistor bank as R_in, with both gates on.
+     - R_ref is two banks exactly like R_in in series, gates on, with both gated ends at the middle
+       node near 0.8 V where R_in's gates sit, so R_ref is twice R_in with its switches.
      - dc rows over corners
      - built; corners pending
    * - R12

@@ -10,9 +10,15 @@ Xtrim1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__inv_1
 Xtrim2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__inv_1
 Xtrim3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__inv_1
 
-* hold: power-down, or the bias not ready yet
-Xhold pd_b ready vss vss vdd vdd hold sky130_fd_sc_hd__nand2_1
-Xhold_b hold vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
+* start sequence on falling clock edges: ready frees the registers first, and three edges later the
+* integrators. While C2 is shorted, DAC2's current through Rz alone closes a loop around the quantizer
+* that settles to codes 3 and 4 in two or three cycles, so the integrators never start from the
+* registers' reset code of zero.
+Xstart1 clk ready pd_b vss vss vdd vdd run_registers sky130_fd_sc_hd__dfrtn_1
+Xstart2 clk run_registers pd_b vss vss vdd vdd start2 sky130_fd_sc_hd__dfrtn_1
+Xstart3 clk start2 pd_b vss vss vdd vdd start3 sky130_fd_sc_hd__dfrtn_1
+Xstart4 clk start3 pd_b vss vss vdd vdd hold_b sky130_fd_sc_hd__dfrtn_1
+Xhold hold_b vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
 
 Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready pd pd_b vdd vss bias
 + dac2_scale=0.9475
@@ -25,11 +31,11 @@ Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 
 Xquant x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 ibias_quant half half_b pd pd_b vdd vss quantizer
 
-Xretime q0 q1 q2 q3 q4 q5 q6 clk hold_b d0 d1 d2 d3 d4 d5 d6
+Xretime q0 q1 q2 q3 q4 q5 q6 clk run_registers d0 d1 d2 d3 d4 d5 d6
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b vdd vss retiming
 
 * feedback DACs: a high bit sinks from the positive virtual ground, so out_plus goes to the negative one.
-* They start with the bias; until ready the C1 and C2 shorts carry their current and the registers hold the code at zero.
+* They start with the bias; until the start sequence ends the C1 and C2 shorts carry their current.
 Xdac1 vg1n vg1p bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b
 + iref_dac1 half half_b pd pd_b vdd vss dac
 Xdac2 vg2n vg2p bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b
