@@ -22,7 +22,7 @@ sweep:
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70 --clock 20e6
 
-# 8192-sample transistor spectrum at typical, 40 MHz mode (about seven CPU hours)
+# 8192-sample transistor spectrum at typical, 40 MHz mode (about nine CPU hours)
 spectrum:
 	signoff sim $(CONFIG) spectrum40 --corner tt --samples 0
 

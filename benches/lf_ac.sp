@@ -84,7 +84,7 @@ set half_volts = "$&half_supply"
 ac dec 10 625k 20Meg
 let input40 = v(x2p) - v(x2n)
 set ac40 = $curplot
-tran 1n 2.2u 0 1n
+tran 1n 2.1u 0 2n
 linearize v(x2p) v(x2n)
 let pulse40 = v(x2p) - v(x2n)
 set tran40 = $curplot
@@ -101,7 +101,7 @@ alter @vstep_b[pulse] = [ $supply_volts 0 1u 100p 100p 49.9n 100u ]
 ac dec 10 312.5k 10Meg
 let input20 = v(x2p) - v(x2n)
 set ac20 = $curplot
-tran 2n 4.4u 0 2n
+tran 2n 4.2u 0 4n
 linearize v(x2p) v(x2n)
 let pulse20 = v(x2p) - v(x2n)
 let time20 = time

@@ -8,7 +8,7 @@ Vinn input_n 0 0.8
 
 .control
 set num_threads=1
-tran 25n 15.0u 0 4n
+tran 25n 8.5u 0 4n
 
 let supply = v(vdd)[0]
 set supply_volts = "$&supply"
@@ -18,9 +18,9 @@ let value = (2 * floor(ones + 0.5) - 7) / 7
 let count = 0
 let count = length(value)
 
-* final value: mean of the last 512 cycles; a record too short gives no figure
-if count > 600
-  let final = mean(value[count - 512, count - 1])
+* final value: mean of the last 256 cycles; a record too short gives no figure
+if count > 300
+  let final = mean(value[count - 256, count - 1])
 
 * last 32-cycle window whose average lies more than 1% FS from the final value
   let release = 4

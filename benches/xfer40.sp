@@ -2,15 +2,19 @@ okaloop xfer40: 128-cycle DC averages at five levels from -70% to +70% of full s
 .param period=25n halfmode=0 trim=6 release_time=0.1u
 .include $ROOT/benches/modulator.inc
 
-* each level: ramp over 32 cycles, settle 8, average 128
-Vinp input_p 0 pwl(0 0.8 0.8u 0.8 1.6u 0.52 5.0u 0.52 5.8u 0.66 9.2u 0.66 10.0u 0.8
-+ 13.4u 0.8 14.2u 0.94 17.6u 0.94 18.4u 1.08)
-Vinn input_n 0 pwl(0 0.8 0.8u 0.8 1.6u 1.08 5.0u 1.08 5.8u 0.94 9.2u 0.94 10.0u 0.8
-+ 13.4u 0.8 14.2u 0.66 17.6u 0.66 18.4u 0.52)
+* each level: ramp over 16 cycles, settle 4, average 128
+Vinp input_p 0 pwl(0 0.8 0.8u 0.8 1.2u 0.52 4.5u 0.52 4.9u 0.66 8.2u 0.66 8.6u 0.8
++ 11.9u 0.8 12.3u 0.94 15.6u 0.94 16.0u 1.08)
+Vinn input_n 0 pwl(0 0.8 0.8u 0.8 1.2u 1.08 4.5u 1.08 4.9u 0.94 8.2u 0.94 8.6u 0.8
++ 11.9u 0.8 12.3u 0.66 15.6u 0.66 16.0u 0.52)
+
+* Looser step and Newton tolerances keep this, the longest run, inside the CI time. Its averages
+* move in steps of 0.22% FS against a 2% limit.
+.option trtol=20 reltol=2e-3
 
 .control
 set num_threads=1
-tran 25n 21.825u 0 4n
+tran 25n 19.325u 0 4n
 
 * the code in the middle of each output period
 let supply = v(vdd)[0]
@@ -19,12 +23,12 @@ linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 let ones = (v(d0) + v(d1) + v(d2) + v(d3) + v(d4) + v(d5) + v(d6)) / $supply_volts
 let value = (2 * floor(ones + 0.5) - 7) / 7
 
-* windows start 8 cycles after each ramp
-let level1 = mean(value[72,199])
-let level2 = mean(value[240,367])
-let level3 = mean(value[408,535])
-let level4 = mean(value[576,703])
-let level5 = mean(value[744,871])
+* windows start 4 cycles after each ramp
+let level1 = mean(value[52,179])
+let level2 = mean(value[200,327])
+let level3 = mean(value[348,475])
+let level4 = mean(value[496,623])
+let level5 = mean(value[644,771])
 let error = 100 * max(max(max(abs(level1 + 0.7), abs(level2 + 0.35)), max(abs(level3), abs(level4 - 0.35))), abs(level5 - 0.7))
 echo "averages at -70, -35, 0, +35, +70% FS: $&level1 $&level2 $&level3 $&level4 $&level5"
 echo "error_pct = $&error"

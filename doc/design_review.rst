@@ -62,8 +62,8 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - The wake-up criterion is tighter than the settled loop's own wander (32-cycle averages move in
        steps of 0.89% of full scale).
      - medium
-     - Wake-up is measured at zero differential input through matched source impedances, with the
-       mean of the last 512 cycles as the final value.
+     - Wake-up is measured at zero differential input through matched source impedances. The final
+       value is the mean of the last 256 cycles, not the planned 512, to keep CI inside its time limit.
      - wakeup row; the model prints the wander against input level
      - wakeup runs now; model print-out pending
    * - R7

@@ -63,3 +63,17 @@ were freed on the same edge, so the integrators first saw the registers' reset c
 negative DAC code for up to a period. The start now frees the registers three falling edges before the
 integrators. The same run also measured the swing from t = 0, before power-down release; it now
 starts at the release.
+
+## Bias V-to-I loop unstable at ss, -40 C
+
+The pm bench reads -7 degrees for the V-to-I loop at ss, -40 C (crossover 18.8 MHz), against 46 to 60
+degrees at every other corner and temperature. At the same corner the bias takes 4 us to settle, and
+both DC benches read averages 7% short of the input at +-50% of full scale (3.35% of full scale of
+error). The loop is the first suspect for the DC error. It is not fixed yet and stands in the pending
+list with its figures.
+
+## Wake-up never settles at ff, 85 C
+
+With the typical trim code the RC product at ff, 85 C is about 0.78 of nominal. The integrators swing
+to 1.7 V in the DC benches there, and at zero input the code leaves its 3-4 alternation, so no 32-cycle
+window stays within 1% of the final value in the 8.5 us run. The trim search at the corners is the fix.
