@@ -50,10 +50,9 @@ Rstep step_source step 100
 Vstep_b step_b_source 0 pulse({vdd} 0 0.5u 100p 100p 24.9n 100u)
 Rstep_b step_b_source step_b 100
 
-Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready pd pd_b vdd 0 bias
-+ dac2_scale=0.9475
+Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_gate pd pd_b vdd 0 bias
 
-Xint1 inp inn vg1p vg1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
+Xint1 inp inn vg1p vg1n x1p x1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator1
 Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator2

@@ -19,7 +19,7 @@ einpac inpac vcm vin 0 0.5
 einnac innac vcm vin 0 -0.5
 einp inp inpac fb 0 -0.5
 einn inn innac fb 0 0.5
-Xop inp inn outp outn vcm ib half half_b pd pd_b vdd 0 opamp scale={scale} compensation={compensation} degeneration={degeneration}
+Xop inp inn outp outn outp outn vcm ib half half_b pd pd_b vdd 0 opamp scale={scale} compensation={compensation} degeneration={degeneration}
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

@@ -13,7 +13,7 @@ Vpd pd 0 pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
 Vpd_b pd_b 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 
 * supply ramp, pd held low; the DAC reference inputs are the real ones
-Xramp vrefp vrefn vcm_r op1_r op2_r quant_r dac1_r dac2_r ready_r vss vdd_ramp vdd_ramp vss bias
+Xramp vrefp vrefn vcm_r op1_r op2_r quant_r dac1_r dac2_r ready_r gate_r gate_r vss vdd_ramp vdd_ramp vss bias
 Vm1r op1_r op1_rl 0
 Vm2r dac1_r dac1_rl 0
 Vm3r dac2_r dac2_rl 0
@@ -24,7 +24,7 @@ XLd1r dac1_rl pa1r na1r pb1r nb1r pc1r nc1r vss vdd_ramp vss vdd_ramp vdd_ramp v
 XLd2r dac2_rl pa2r na2r pb2r nb2r pc2r nc2r vss vdd_ramp vss vdd_ramp vdd_ramp vss dac_bias
 
 * power-down release
-Xrel vrefp vrefn vcm op1 op2 quant dac1 dac2 ready pd pd_b vdd vss bias
+Xrel vrefp vrefn vcm op1 op2 quant dac1 dac2 ready gate gate pd pd_b vdd vss bias
 Vm1 op1 op1_l 0
 Vm2 dac1 dac1_l 0
 Vm3 dac2 dac2_l 0

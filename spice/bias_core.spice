@@ -1,5 +1,5 @@
 * Constant-gm core, start-up, reference mirrors, vcm divider and ready detector
-.subckt bias_core vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_node nbias pd pd_b vdd vss dac2_scale=0.896
+.subckt bias_core vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_node nbias pd pd_b vdd vss dac2_scale=0.9475
 
 * constant-gm core, K = 4
 XN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

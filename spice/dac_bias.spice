@@ -93,14 +93,15 @@ XPQ ncasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=1 ad=1.16 as=1.16
 XNQ ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * half a lines through gates held on, so both halves see the same path
+* low Vt on both sides: a standard NMOS pass gate let DAC1's current take 1.4 us to settle at ss -40 C
 * lvt pmos at L = 1: at 0.35 it leaks 0.5% of the reference at ff 85 C when off
-XTNA nbias_a vdd iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNA nbias_a vdd iref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPA nbias_a vss iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUNA pbias_a vdd pdiode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUNA pbias_a vdd pdiode vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUPA pbias_a vss pdiode vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTNB nbias_b half_b iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTNB nbias_b half_b iref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTPB nbias_b half iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUNB pbias_b half_b pdiode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUNB pbias_b half_b pdiode vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUPB pbias_b half pdiode vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * 20 MHz mode: half b lines to their off rails; L = 1 keeps the leakage at ff 85 C off the reference

@@ -1,5 +1,5 @@
 * First integrator: R_in banks, op-amp, trimmed C1 banks with hold switches
-.subckt integrator1 inp inn vgp vgn outp outn vcm ibias half half_b pd pd_b hold hold_b
+.subckt integrator1 inp inn vgp vgn outp outn drivep driven vcm ibias half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss length_in=169 scale=1 compensation=2.5 degeneration=7
 
 * input resistors
@@ -7,7 +7,8 @@ Xrinp inp vgp half half_b vdd vss resistor_bank length={length_in}
 Xrinn inn vgn half half_b vdd vss resistor_bank length={length_in}
 
 * degenerated gm3 and more compensation hold the loop crossover near 2.5 fs
-Xop vgp vgn outp outn vcm ibias half half_b pd pd_b vdd vss opamp scale={scale} compensation={compensation} degeneration={degeneration}
+* the loop break, drivep to outp and driven to outn, is joined at the top level
+Xop vgp vgn drivep driven outp outn vcm ibias half half_b pd pd_b vdd vss opamp scale={scale} compensation={compensation} degeneration={degeneration}
 
 * integrating capacitors
 Xc1p outn vgp trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss capacitor_bank

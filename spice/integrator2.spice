@@ -7,7 +7,7 @@ Xr12p inp vgp half half_b vdd vss resistor_bank length={length_12}
 Xr12n inn vgn half half_b vdd vss resistor_bank length={length_12}
 
 * twice the compensation: the feedback factor is low, so the feedforward zero must sit well under the crossover
-Xop vgp vgn outp outn vcm ibias half half_b pd pd_b vdd vss opamp scale={scale} compensation={compensation} degeneration={degeneration}
+Xop vgp vgn outp outn outp outn vcm ibias half half_b pd pd_b vdd vss opamp scale={scale} compensation={compensation} degeneration={degeneration}
 
 * feedback: Rz, gated end at the virtual ground, then C2
 Xrzp zerop vgp half half_b vdd vss resistor_bank length={length_z}

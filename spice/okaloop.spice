@@ -20,11 +20,10 @@ Xstart3 clk start2 pd_b vss vss vdd vdd start3 sky130_fd_sc_hd__dfrtn_1
 Xstart4 clk start3 pd_b vss vss vdd vdd hold_b sky130_fd_sc_hd__dfrtn_1
 Xhold hold_b vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
 
-Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready pd pd_b vdd vss bias
-+ dac2_scale=0.9475
+Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_gate pd pd_b vdd vss bias
 
 * loop filter
-Xint1 inp inn vg1p vg1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
+Xint1 inp inn vg1p vg1n x1p x1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator1
 Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator2

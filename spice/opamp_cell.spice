@@ -5,8 +5,8 @@
 * gates and drains on the joined nodes but conducts nothing: all conductances halve.
 
 * tail gate: ibias when enabled, vss when cut
-* pass device, carries no current
-XMGATE tailgate enable ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pass device, carries no current; low Vt, since ibias sits near 0.6 V
+XMGATE tailgate enable ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls the tail gate to its off rail
 XMOFF tailgate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
