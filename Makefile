@@ -1,20 +1,33 @@
-# okaloop: benches, tests and sign-off
+# okaloop: layout, benches, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/okaloop.toml
+INT1_LEAVES := spice/integrator1.spice spice/resistor_bank.spice spice/capacitor_bank.spice \
+	spice/opamp.spice spice/opamp_cell.spice spice/opamp_cmfb.spice
 
-.PHONY: all typical test signoff sweep spectrum clean
+.PHONY: all typical test layout layout-png signoff sweep spectrum crossed clean
 
 all: test
 
-# the modulator at typical: DC transfer in the 40 MHz mode
-typical:
+# the modulator at typical: DC transfer in the 40 MHz mode, first integrator extracted
+typical: layout
 	signoff sim $(CONFIG) xfer40 --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# first integrator drawn: GDS, and its schematic without the estimated wire loads
+layout:
+	mkdir -p build/integrator1
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator1.tcl
+	sed '/^Cwire/d' $(INT1_LEAVES) > build/integrator1/integrator1.spice
+
+layout-png: layout
+	$(PYTHON_EXE) -c "import klayout.db as db, klayout.lay as lay, os; v = lay.LayoutView(); v.set_config('background-color', '#ffffff'); v.set_config('grid-visible', 'false'); v.load_layout('build/integrator1/integrator1.gds', True); v.load_layer_props(os.path.expandvars('$$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp')); v.max_hier(); v.zoom_fit(); v.save_image_with_options('doc/integrator1_layout.png', 1100, 820, 0, 0, 0, db.DBox(), False)"
+
+signoff: layout
+	signoff run signoff/integrator1.toml
 	signoff run $(CONFIG)
 
 sweep:
@@ -22,8 +35,8 @@ sweep:
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70 --clock 20e6
 
-# 8192-sample transistor spectrum at typical, 40 MHz mode (about nine CPU hours)
-spectrum:
+# 8192-sample transistor spectrum at typical, 40 MHz mode (about six CPU hours)
+spectrum: layout
 	signoff sim $(CONFIG) spectrum40 --corner tt --samples 0
 
 clean:

@@ -2,20 +2,24 @@ okaloop dc20: 128-cycle DC averages at +-50% of full scale and integrator swing,
 .param period=50n halfmode=1 trim=6 release_time=0.1u
 .include $ROOT/benches/modulator.inc
 
-* zero input from release, ramp to +50% FS over 32 cycles, settle 8, average 128,
-* ramp to -50% FS over 32 cycles, settle 8, average 128
-Vinp input_p 0 pwl(0 0.8 0.8u 0.8 2.4u 1.0 9.2u 1.0 10.8u 0.6)
-Vinn input_n 0 pwl(0 0.8 0.8u 0.8 2.4u 0.6 9.2u 0.6 10.8u 1.0)
+* zero input from release, ramp to +50% FS over 16 cycles, settle 4, average 128,
+* ramp to -50% FS over 24 cycles, settle 4, average 128
+Vinp input_p 0 pwl(0 0.8 1.0u 0.8 1.8u 1.0 8.4u 1.0 9.6u 0.6)
+Vinn input_n 0 pwl(0 0.8 1.0u 0.8 1.8u 0.6 8.4u 0.6 9.6u 1.0)
 
 .control
 set num_threads=1
-tran 50n 17.65u 0 8n
+tran 50n 16.4u 0 8n
 
 * largest integrator output from power-down release on
 let released = time ge 0.1u
 let swing1 = vecmax(released * abs(v(xdut.x1p) - v(xdut.x1n)))
 let swing2 = vecmax(released * abs(v(xdut.x2p) - v(xdut.x2n)))
 let swing = max(swing1, swing2)
+let x1_swing = released * abs(v(xdut.x1p) - v(xdut.x1n))
+let x2_swing = released * abs(v(xdut.x2p) - v(xdut.x2n))
+meas tran x1_peak max x1_swing
+meas tran x2_peak max x2_swing
 echo "swing_v = $&swing"
 
 * the code in the middle of each output period: d changes half a period after each multiple of it
@@ -25,9 +29,9 @@ linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 let ones = (v(d0) + v(d1) + v(d2) + v(d3) + v(d4) + v(d5) + v(d6)) / $supply_volts
 let value = (2 * floor(ones + 0.5) - 7) / 7
 
-* windows start 8 cycles after each ramp: samples 56 to 183 and 224 to 351
-let high = mean(value[56,183])
-let low = mean(value[224,351])
+* windows start 4 cycles after each ramp: samples 40 to 167 and 196 to 323
+let high = mean(value[40,167])
+let low = mean(value[196,323])
 let error = 100 * max(abs(high - 0.5), abs(low + 0.5))
 echo "average at +50% FS: $&high, at -50% FS: $&low (fraction of FS)"
 echo "error_pct = $&error"

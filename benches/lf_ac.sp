@@ -54,7 +54,7 @@ Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready 
 
 Xint1 inp inn vg1p vg1n x1p x1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator1
-Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
+Xint2 x1p x1n vg2p vg2n x2p x2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator2
 
 Xdac1 vg1n vg1p high high high step low low mid low low low step_b high high mid

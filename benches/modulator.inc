@@ -1,5 +1,5 @@
 * Modulator fixture: supplies, references, clock and control pins around the okaloop instance.
-* The deck sets period, halfmode, trim, level_p and level_n (input waveforms) before including this.
+* The deck sets period, halfmode, trim and release_time, and drives input_p and input_n.
 
 .include $ROOT/spice/okaloop.spice
 .include $ROOT/spice/bias.spice
@@ -10,11 +10,18 @@
 .include $ROOT/spice/dac.spice
 .include $ROOT/spice/retiming.spice
 
-* KLU solves this size of matrix about a quarter faster than the default solver
-.option klu
+* KLU solves this size of matrix about a quarter faster than the default solver. Bypass skips
+* devices whose terminals have not moved: 17% less CPU with the same codes. It is set here and
+* not for every bench, because it led the stability bench's operating point to a false state
+* of the bias core at tt, -40 C.
+.option klu bypass=1
 
-* supply and references through their source resistance
+.include $ROOT/benches/trim.inc
+
+* supply and references through their source resistance; the clock buffers and output loads
+* have a supply of their own, so i(vdd) is the modulator's alone
 Vdd vdd 0 {vdd}
+Vfixture fixture 0 {vdd}
 Vrefp refp_source 0 1.1
 Rrefp refp_source vrefp 20
 Crefp vrefp 0 20p
@@ -24,8 +31,8 @@ Crefn vrefn 0 20p
 
 * clock: rises at every multiple of the period, real edges from a kit buffer
 Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
-Xclock1 clock_source 0 0 vdd vdd clock_b sky130_fd_sc_hd__clkinv_2
-Xclock2 clock_b 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_2
+Xclock1 clock_source 0 0 fixture fixture clock_b sky130_fd_sc_hd__clkinv_2
+Xclock2 clock_b 0 0 fixture fixture clk sky130_fd_sc_hd__clkinv_2
 
 * static pins: mode and trim code
 Vhalf half 0 {halfmode*vdd}
@@ -46,13 +53,13 @@ Cinn inn 0 1p
 Xdut inp inn clk half pd trim0 trim1 trim2 trim3 vrefp vrefn d0 d1 d2 d3 d4 d5 d6 vdd 0 okaloop
 
 * output loads: one kit buffer input each
-Xload0 d0 0 0 vdd vdd out0 sky130_fd_sc_hd__buf_1
-Xload1 d1 0 0 vdd vdd out1 sky130_fd_sc_hd__buf_1
-Xload2 d2 0 0 vdd vdd out2 sky130_fd_sc_hd__buf_1
-Xload3 d3 0 0 vdd vdd out3 sky130_fd_sc_hd__buf_1
-Xload4 d4 0 0 vdd vdd out4 sky130_fd_sc_hd__buf_1
-Xload5 d5 0 0 vdd vdd out5 sky130_fd_sc_hd__buf_1
-Xload6 d6 0 0 vdd vdd out6 sky130_fd_sc_hd__buf_1
+Xload0 d0 0 0 fixture fixture out0 sky130_fd_sc_hd__buf_1
+Xload1 d1 0 0 fixture fixture out1 sky130_fd_sc_hd__buf_1
+Xload2 d2 0 0 fixture fixture out2 sky130_fd_sc_hd__buf_1
+Xload3 d3 0 0 fixture fixture out3 sky130_fd_sc_hd__buf_1
+Xload4 d4 0 0 fixture fixture out4 sky130_fd_sc_hd__buf_1
+Xload5 d5 0 0 fixture fixture out5 sky130_fd_sc_hd__buf_1
+Xload6 d6 0 0 fixture fixture out6 sky130_fd_sc_hd__buf_1
 
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd) i(vdd)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ready)

@@ -46,48 +46,61 @@ Xl6 d6 vss vss vdd vdd o6 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save vdd clk reset_b b0 c0 b6 c6 d0 d6 b5 i(vsupply)
-tran 50p 175n
+save vdd clk reset_b b0 c0 b6 c6 d0 d6 i(vsupply)
+tran 10p 175n
 meas tran vsupply avg v(vdd) from=0 to=175n
 let half = vsupply/2
 
-* reset holds the bits low through two falling edges
-meas tran reset_b0 max v(b0) from=5n to=29n
-meas tran reset_c6 min v(c6) from=5n to=29n
+* reset holds code 3: bit 0 high, bit 6 low, both d outputs low
+meas tran reset_b0 min v(b0) from=5n to=29n
+meas tran reset_b6 max v(b6) from=5n to=29n
+meas tran reset_d0 max v(d0) from=5n to=29n
 
-* bit 0 rises at the edge of 62.5 ns and falls at 112.5 ns; bit 6 rises at 37.5 ns, falls at 62.5 ns and rises at 137.5 ns
+* d0 shows the reset code from release until the first edge, so its second rise is timed.
+* bit 0 (stored inverted) falls at the edge of 37.5 ns, rises at 62.5 ns and falls at 112.5 ns;
+* bit 6 rises at 37.5 ns, falls at 62.5 ns and rises at 137.5 ns
 let tr0 = -1
 let tf0 = -1
-let trc0 = -1
-let tfc0 = -1
 let tf6 = -1
 let tr6 = -1
 let td0 = -1
 meas tran tr0 trig v(clk) val=$&half fall=3 targ v(b0) val=$&half rise=1
-meas tran tfc0 trig v(clk) val=$&half fall=3 targ v(c0) val=$&half fall=1
-meas tran tf0 trig v(clk) val=$&half fall=5 targ v(b0) val=$&half fall=1
-meas tran trc0 trig v(clk) val=$&half fall=5 targ v(c0) val=$&half rise=1
-meas tran tf6 trig v(clk) val=$&half fall=3 targ v(b6) val=$&half fall=1
+meas tran tf0 trig v(clk) val=$&half fall=5 targ v(b0) val=$&half fall=2
 meas tran tr6 trig v(clk) val=$&half fall=6 targ v(b6) val=$&half rise=2
-meas tran td0 trig v(clk) val=$&half fall=3 targ v(d0) val=$&half rise=1
-meas tran skew0 trig v(b0) val=$&half rise=1 targ v(c0) val=$&half fall=1
+meas tran tf6 trig v(clk) val=$&half fall=3 targ v(b6) val=$&half fall=1
+meas tran td0 trig v(clk) val=$&half fall=3 targ v(d0) val=$&half rise=2
+
+* crossing skew, bit_b against bit, in each direction; a DAC pair switches alike both ways
+* when bit_b leads a rising bit by as much as it trails a falling one
+let s0r = -1
+let s0f = -1
+let s6r = -1
+let s6f = -1
+meas tran s0r trig v(b0) val=$&half rise=1 targ v(c0) val=$&half fall=1
+meas tran s0f trig v(b0) val=$&half fall=2 targ v(c0) val=$&half rise=2
+meas tran s6r trig v(b6) val=$&half rise=2 targ v(c6) val=$&half fall=2
+meas tran s6f trig v(b6) val=$&half fall=1 targ v(c6) val=$&half rise=1
 meas tran isupply avg i(vsupply) from=50n to=150n
 
-let worst = max(max(max(tr0, tf0), max(trc0, tfc0)), max(tf6, tr6))
-let least = min(min(min(tr0, tf0), min(trc0, tfc0)), min(tf6, tr6))
+let worst = max(max(tr0, tf0), max(tf6, tr6))
+let least = min(min(tr0, tf0), min(tf6, tr6))
 let clk_to_bit_ns = worst*1e9
 let clk_to_bit_min_ns = least*1e9
 let clk_to_d_ns = td0*1e9
-let skew_ps = skew0*1e12
+let skew_ps = max(max(abs(s0r), abs(s0f)), max(abs(s6r), abs(s6f)))*1e12
+let skew_asymmetry_ps = max(abs(s0r + s0f), abs(s6r + s6f))*1e12
 let power_uw = -isupply*vsupply*1e6
-if least > 0 & td0 > 0
+echo "skews, bit 0 rise and fall, bit 6 rise and fall: $&s0r $&s0f $&s6r $&s6f"
+if least > 0 & td0 > 0 & s0r > -1 & s0f > -1 & s6r > -1 & s6f > -1
   echo "clk_to_bit_ns = $&clk_to_bit_ns"
   echo "clk_to_bit_min_ns = $&clk_to_bit_min_ns"
   echo "clk_to_d_ns = $&clk_to_d_ns"
   echo "bit_skew_ps = $&skew_ps"
+  echo "bit_skew_asymmetry_ps = $&skew_asymmetry_ps"
 end
-echo "reset_bit_max_v = $&reset_b0"
-echo "reset_bit_b_min_v = $&reset_c6"
+echo "reset_bit0_min_v = $&reset_b0"
+echo "reset_bit6_max_v = $&reset_b6"
+echo "reset_d0_max_v = $&reset_d0"
 echo "retiming_power_uw = $&power_uw"
 .endc
 .end

@@ -8,10 +8,6 @@ Vinp input_p 0 pwl(0 0.8 0.8u 0.8 1.6u 0.52 8.2u 0.52 9.0u 0.66 15.6u 0.66 16.4u
 Vinn input_n 0 pwl(0 0.8 0.8u 0.8 1.6u 1.08 8.2u 1.08 9.0u 0.94 15.6u 0.94 16.4u 0.8
 + 23.0u 0.8 23.8u 0.66 30.4u 0.66 31.2u 0.52)
 
-* Looser step and Newton tolerances keep this, the longest run, inside the CI time. Its averages
-* move in steps of 0.22% FS against a 2% limit.
-.option trtol=20 reltol=2e-3
-
 .control
 set num_threads=1
 tran 50n 37.85u 0 8n

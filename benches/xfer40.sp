@@ -8,10 +8,6 @@ Vinp input_p 0 pwl(0 0.8 0.8u 0.8 1.2u 0.52 4.5u 0.52 4.9u 0.66 8.2u 0.66 8.6u 0
 Vinn input_n 0 pwl(0 0.8 0.8u 0.8 1.2u 1.08 4.5u 1.08 4.9u 0.94 8.2u 0.94 8.6u 0.8
 + 11.9u 0.8 12.3u 0.66 15.6u 0.66 16.0u 0.52)
 
-* Looser step and Newton tolerances keep this, the longest run, inside the CI time. Its averages
-* move in steps of 0.22% FS against a 2% limit.
-.option trtol=20 reltol=2e-3
-
 .control
 set num_threads=1
 tran 25n 19.325u 0 4n

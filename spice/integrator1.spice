@@ -24,9 +24,5 @@ XNHN outp hold vgn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.
 * matched to XPHP
 XPHN outp hold_b vgn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-Cwire1 vgp vss 5f
-Cwire2 vgn vss 5f
-Cwire3 outp vss 5f
-Cwire4 outn vss 5f
+* drawn: wire loads come from the extracted layout
 .ends integrator1

@@ -1,13 +1,14 @@
 * Second integrator: R_12 banks, op-amp, Rz banks in series with trimmed C2 banks, hold switches
-.subckt integrator2 inp inn vgp vgn outp outn vcm ibias half half_b pd pd_b hold hold_b
-+ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss length_12=241 length_z=109 scale=1.2 compensation=2 degeneration=1
+.subckt integrator2 inp inn vgp vgn outp outn drivep driven vcm ibias half half_b pd pd_b hold hold_b
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss length_12=241 length_z=109 scale=1.2 compensation=3 degeneration=1
 
 * input resistors
 Xr12p inp vgp half half_b vdd vss resistor_bank length={length_12}
 Xr12n inn vgn half half_b vdd vss resistor_bank length={length_12}
 
 * twice the compensation: the feedback factor is low, so the feedforward zero must sit well under the crossover
-Xop vgp vgn outp outn outp outn vcm ibias half half_b pd pd_b vdd vss opamp scale={scale} compensation={compensation} degeneration={degeneration}
+* the loop break, drivep to outp and driven to outn, is joined at the top level
+Xop vgp vgn drivep driven outp outn vcm ibias half half_b pd pd_b vdd vss opamp scale={scale} compensation={compensation} degeneration={degeneration}
 
 * feedback: Rz, gated end at the virtual ground, then C2
 Xrzp zerop vgp half half_b vdd vss resistor_bank length={length_z}

@@ -25,7 +25,7 @@ Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready 
 * loop filter
 Xint1 inp inn vg1p vg1n x1p x1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator1
-Xint2 x1p x1n vg2p vg2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
+Xint2 x1p x1n vg2p vg2n x2p x2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss integrator2
 
 Xquant x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 ibias_quant half half_b pd pd_b vdd vss quantizer
