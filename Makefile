@@ -6,7 +6,7 @@ CONFIG := signoff/okaloop.toml
 INT1_LEAVES := spice/integrator1.spice spice/resistor_bank.spice spice/capacitor_bank.spice \
 	spice/opamp.spice spice/opamp_cell.spice spice/opamp_cmfb.spice
 
-.PHONY: all typical test layout layout-png signoff sweep spectrum crossed clean
+.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed clean
 
 all: test
 
@@ -14,7 +14,11 @@ all: test
 typical: layout
 	signoff sim $(CONFIG) xfer40 --corner tt --samples 0
 
-test:
+# what the tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # first integrator drawn: GDS, and its schematic without the estimated wire loads
@@ -38,6 +42,15 @@ sweep:
 # 8192-sample transistor spectrum at typical, 40 MHz mode (about six CPU hours)
 spectrum: layout
 	signoff sim $(CONFIG) spectrum40 --corner tt --samples 0
+
+# crossed corners, outside CI: each block's shortest bench at the crossings of the ranges
+CROSSED_BENCHES := pm startup lf_ac comparator fullscale retiming
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+crossed: layout
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
+	    | grep "^$$bench $$corner" ; done; done | tee build/crossed/figures.txt
 
 clean:
 	rm -rf build

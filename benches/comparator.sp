@@ -1,159 +1,219 @@
-* okaloop quantizer thresholds, decision time, supply current and input capacitance
+* okaloop quantizer thresholds and decision time at the common mode op-amp 2 delivers
 
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/opamp.spice
+.include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/quantizer.spice
 
-.param period=25n halfmode=0 select=0 pdhold=0 acrun=0 cx2=200f
-.param lev0=-0.6 lev1=-0.4 lev2=-0.2 lev3=0 lev4=0.2 lev5=0.4 lev6=0.6
-
-* supplies, references, bias
+* supplies, references, mode
 Vsupply vdd 0 {vdd}
 Vrefp vrefp 0 1.1
 Vrefn vrefn 0 0.5
-Vbiassupply biassupply 0 {vdd}
-Ibias biassupply ibias 10u
+Vhalf half 0 0
+Vhalfb half_b 0 {vdd}
 
-* controls; without the pd pulse the SR latches are set by the first edge at 100 ns, x2d being under every threshold
-Vpd pd 0 PWL(0 {vdd*pdhold} 30n {vdd*pdhold} 30.1n 0)
-Vpdb pd_b 0 PWL(0 {vdd*(1-pdhold)} 30n {vdd*(1-pdhold)} 30.1n {vdd})
-Vhalf half 0 {vdd*halfmode}
-Vhalfb half_b 0 {vdd*(1-halfmode)}
+* bias block as in the modulator, with its consumers' diodes; it serves the operating points
+* only and is powered down for the transient runs, which take its quantizer current from Iquant
+Vbiaspd biaspd 0 0
+Vbiaspdb biaspd_b 0 {vdd}
+Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_gate biaspd biaspd_b vdd 0 bias
+XLop1 ibias_op1 ibias_op1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vquantmeter ibias_quant quantload 0
+XLquant quantload quantload 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLdac1 iref_dac1 iref_dac1 0 0 sky130_fd_pr__nfet_01v8 w=21 l=8 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XLdac2 iref_dac2 iref_dac2 0 0 sky130_fd_pr__nfet_01v8 w=21 l=8 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
+Vquantsupply quantsupply 0 {vdd}
+Iquant quantsupply quantbias 10u
 
-* clock through a kit inverter; clk rises at 100 ns + n period
-Vclock clocksource 0 PULSE({vdd} 0 {100n-0.05n} 100p 100p {period/2-100p} {period})
+* second integrator at zero input, trim code 6: its output common mode sets the drive
+Xint2 vcm vcm vg2p vg2n x2p x2n x2p x2n vcm ibias_op2 half half_b biaspd biaspd_b 0 vdd
++ 0 vdd vdd 0 vdd 0 0 vdd vdd 0 integrator2
+
+* clock through a kit inverter; clk rises at 60 ns + n period
+Vclock clocksource 0 PULSE({vdd} 0 59.95n 100p 100p 12.4n 25n)
 Xclockdriver clocksource 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 
-* x2 from op-amp 2: 200 Ohm and the node's capacitance per side
-* ramp: 1.25 mV per cycle through +-10 mV around each threshold from 112.5 ns + k 450 ns, fast steps between
-Vramp ramp 0 PWL(0 -0.61 112.5n -0.61
-+ 512.5n -0.59 562.5n -0.41 962.5n -0.39 1012.5n -0.21 1412.5n -0.19 1462.5n -0.01
-+ 1862.5n 0.01 1912.5n 0.19 2312.5n 0.21 2362.5n 0.39 2762.5n 0.41 2812.5n 0.59 3212.5n 0.61)
-* stair: 15 mV under each measured threshold, then 3 mV over it for the edge at 150 ns + k 50 ns
-Vstair stair 0 PWL(0 -0.65 112.5n -0.65
-+ 112.6n {lev0-15m} 137.5n {lev0-15m} 137.6n {lev0+3m}
-+ 162.5n {lev0+3m} 162.6n {lev1-15m} 187.5n {lev1-15m} 187.6n {lev1+3m}
-+ 212.5n {lev1+3m} 212.6n {lev2-15m} 237.5n {lev2-15m} 237.6n {lev2+3m}
-+ 262.5n {lev2+3m} 262.6n {lev3-15m} 287.5n {lev3-15m} 287.6n {lev3+3m}
-+ 312.5n {lev3+3m} 312.6n {lev4-15m} 337.5n {lev4-15m} 337.6n {lev4+3m}
-+ 362.5n {lev4+3m} 362.6n {lev5-15m} 387.5n {lev5-15m} 387.6n {lev5+3m}
-+ 412.5n {lev5+3m} 412.6n {lev6-15m} 437.5n {lev6-15m} 437.6n {lev6+3m})
-Bdiff diff 0 V = (v(ramp)*(1-select) + v(stair)*select)*(1-acrun)
-Bx2p x2psource 0 V = 0.8 + v(diff)/2
-Bx2n x2nsource 0 V = 0.8 - v(diff)/2
-Vac x2psource x2pac DC 0 AC 1
-Rx2p x2pac x2p 200
-Rx2n x2nsource x2n 200
-Cx2p x2p 0 {cx2}
-Cx2n x2n 0 {cx2}
-Bx2d x2d 0 V = v(x2p) - v(x2n)
+* quantizer pd pulse sets every SR latch low before the first edge
+Vqpd qpd 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
+Vqpdb qpd_b 0 PWL(0 0 5n 0 5.1n {vdd})
 
-Xquantizer x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 ibias half half_b pd pd_b vdd 0 quantizer
+* drive through 200 Ohm and the node's capacitance per side; the stair is rewritten for each run
+Vcommon common 0 0.8
+Vstair stair 0 PWL(0 -0.8 1u -0.8)
+Bx2p x2psource 0 V = v(common) + v(stair)/2
+Bx2n x2nsource 0 V = v(common) - v(stair)/2
+Rx2p x2psource qx2p 200
+Rx2n x2nsource qx2n 200
+Cx2p qx2p 0 200f
+Cx2n qx2n 0 200f
+
+Xquantizer qx2p qx2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 quantbias half half_b qpd qpd_b vdd 0 quantizer
+
+* each q drives a register input, as in the modulator
+Xregister0 clk q0 qpd_b 0 0 vdd vdd state0 sky130_fd_sc_hd__dfrtn_1
+Xregister1 clk q1 qpd_b 0 0 vdd vdd state1 sky130_fd_sc_hd__dfrtn_1
+Xregister2 clk q2 qpd_b 0 0 vdd vdd state2 sky130_fd_sc_hd__dfrtn_1
+Xregister3 clk q3 qpd_b 0 0 vdd vdd state3 sky130_fd_sc_hd__dfrtn_1
+Xregister4 clk q4 qpd_b 0 0 vdd vdd state4 sky130_fd_sc_hd__dfrtn_1
+Xregister5 clk q5 qpd_b 0 0 vdd vdd state5 sky130_fd_sc_hd__dfrtn_1
+Xregister6 clk q6 qpd_b 0 0 vdd vdd state6 sky130_fd_sc_hd__dfrtn_1
 
 .control
 set num_threads=1
 option noinit
-save v(vdd) v(x2d) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) i(Vsupply)
+option bypass=1
+save v(vdd) v(x2p) v(x2n) i(vquantmeter) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 set failed = 0
 
-* thresholds from the ramp; a flip at the first edge over the threshold sits half a step high
-tran 2.5n 3.215u
-let vhalf = v(vdd)[1]/2
-let offsetmax = 0
-foreach k 0 1 2 3 4 5 6
-  let start = 112.5n + $k*450n
-  let before = 1e9
-  meas tran before find v(q$k) at=$&start
-  let tq = -1
-  meas tran tq when v(q$k)=$&vhalf rise=1 from=$&start
-  if (before > vhalf) | (tq < start) | (tq > start + 403n)
-    set failed = 1
-    echo "threshold_$k failed: q$k did not rise inside its ramp"
-  else
-    let edge = 100n + 25n*floor((tq - 100n)/25n)
-    let edgeprobe = edge - 0.2n
-    let xd = 1e9
-    meas tran xd find v(x2d) at=$&edgeprobe
-    let threshold = (xd - 0.625m)*1000
-    let volts = threshold/1000
-    set level$k = "$&volts"
-    let deviation = abs(threshold - 200*($k - 3))
-    if deviation > offsetmax
-      let offsetmax = deviation
-    end
-    echo "threshold_$k = $&threshold"
-  end
-end
-if $failed = 0
-  echo "offset_max_mv = $&offsetmax"
-end
-let idd40 = 1
-meas tran idd40 avg i(Vsupply) from=112.5n to=512.5n
-let idd40ua = -idd40*1e6
-echo "idd_40_ua = $&idd40ua"
+* Every run puts eight rising edges on the quantizer: edge 0 at a level under all thresholds,
+* then edge k+1 at threshold k plus its trial offset. The level changes at the falling edges,
+* when the DACs switch in the modulator, so each comparator comes to its trial from 0.2 V under.
+* A successive approximation over 0 and +-16, 8, 4, 2 mV brackets each threshold within
+* 2 mV inside +-30 mV; a threshold never bracketed fails. A last run at 3 mV over each
+* bracket gives the decision times.
 
-* decision time at 3 mV overdrive over each measured threshold
-if $failed = 0
-  alterparam lev0 = $level0
-  alterparam lev1 = $level1
-  alterparam lev2 = $level2
-  alterparam lev3 = $level3
-  alterparam lev4 = $level4
-  alterparam lev5 = $level5
-  alterparam lev6 = $level6
-  alterparam select = 1
-  reset
-  tran 2.5n 470n
-  let vhalf = v(vdd)[1]/2
-  let worst = 0
-  foreach k 0 1 2 3 4 5 6
-    let edge = 150n + $k*50n
-    let clockprobe = edge - 2n
-    let tclk = -1
-    meas tran tclk when v(clk)=$&vhalf rise=1 from=$&clockprobe
-    let before = 1e9
-    meas tran before find v(q$k) at=$&clockprobe
-    let tq = -1
-    meas tran tq when v(q$k)=$&vhalf rise=1 from=$&clockprobe
-    let delay = (tq - tclk)*1e9
-    if (before > vhalf) | (tclk < clockprobe) | (tq < tclk) | (delay > 12)
-      set failed = 1
-      echo "decision_ns_$k failed"
-    else
-      echo "decision_ns_$k = $&delay"
-      if delay > worst
-        let worst = delay
+setplot const
+let worstoffset = 0
+let worstdecision = 0
+let trial = vector(7)
+let low = vector(7)
+let high = vector(7)
+let delays = vector(7)
+let levels = vector(8)
+
+op
+let supply = v(vdd)
+set supply_volts = "$&supply"
+setplot const
+let supply = $supply_volts
+let vhalf = supply/2
+
+foreach mode 40 20
+  if $mode = 20
+    alter vhalf dc = $supply_volts
+    alter vhalfb dc = 0
+  end
+  alter vbiaspd dc = 0
+  alter vbiaspdb dc = $supply_volts
+  let period = 25n*$mode/40
+  let plus = period/2 - 100p
+  set clock_high = "$&plus"
+  set clock_period = "$&period"
+  alter @vclock[pulse] = [ $supply_volts 0 59.95n 100p 100p $clock_high $clock_period ]
+  let stop = 60n + 7.5*period
+  set stop_time = "$&stop"
+
+* common mode of op-amp 2 in this mode
+  op
+  let delivered = (v(x2p) + v(x2n))/2
+  set delivered_volts = "$&delivered"
+  let quantcurrent = i(vquantmeter)
+  set quant_amps = "$&quantcurrent"
+  alter iquant dc = $quant_amps
+  alter vbiaspd dc = $supply_volts
+  alter vbiaspdb dc = 0
+  setplot const
+  let opamp_cm = $delivered_volts
+  let deliveredmv = opamp_cm*1000
+  let quantua = $quant_amps*1e6
+  echo "x2_cm_$mode = $&deliveredmv"
+  echo "quantizer bias $&quantua uA"
+
+  foreach shift 0 30 -30
+    let common = opamp_cm + $shift/1000
+    set common_volts = "$&common"
+    alter vcommon dc = $common_volts
+    let trial = 0*trial
+    let low = 0*low - 1
+    let high = 0*high + 1
+    let delays = 0*delays
+
+    foreach step 16 8 4 2 0 3
+      setplot const
+* the last run sits 3 mV over the middle of each bracket
+      if $step = 3
+        let trial = (low + high)/2 + 0.003
+      end
+      let levels[0] = -0.7
+      foreach k 0 1 2 3 4 5 6
+        let position = $k + 1
+        let levels[position] = 0.2*($k - 3) + trial[$k]
+      end
+      set points = ( 0 -0.7 )
+      foreach e 1 2 3 4 5 6 7
+        let switch = 60n + ($e - 0.5)*period
+        let switchend = switch + 100p
+        let previous = $e - 1
+        let before = levels[previous]
+        let after = levels[$e]
+        set points = ( $points $&switch $&before $&switchend $&after )
+      end
+      alter @vstair[pwl] = [ $points ]
+      tran 2.5n $stop_time
+      set run = $curplot
+
+      setplot const
+      let index = vector(length({$run}.time))
+      foreach k 0 1 2 3 4 5 6
+        let edge = 60n + ($k + 1)*period
+        let probe = edge + period/2 - 0.2n
+        let i = vecmin(index + 1e9*(1 - ({$run}.time gt probe)))
+        let qafter = {$run}.q{$k}[i]
+        let i = vecmin(index + 1e9*(1 - ({$run}.time gt edge - 2n)))
+        let qbefore = {$run}.q{$k}[i]
+        if qbefore > vhalf
+          set failed = 1
+          echo "comparator $k: q high before its trial edge ($mode MHz mode, $shift mV)"
+        end
+        if $step = 3
+* decision: clk and q crossing half the supply, interpolated
+          let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.clk gt vhalf))))
+          let tclk = {$run}.time[i-1] + (vhalf - {$run}.clk[i-1])*({$run}.time[i] - {$run}.time[i-1])/({$run}.clk[i] - {$run}.clk[i-1])
+          let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.q{$k} gt vhalf))))
+          let tq = {$run}.time[i-1] + (vhalf - {$run}.q{$k}[i-1])*({$run}.time[i] - {$run}.time[i-1])/({$run}.q{$k}[i] - {$run}.q{$k}[i-1])
+          let delay = (tq - tclk)*1e9
+          if (qafter < vhalf) | (delay < 0) | (delay > period*0.5e9)
+            set failed = 1
+            echo "comparator $k: no clean decision at 3 mV over its threshold ($mode MHz mode, $shift mV): q $&qafter V, delay $&delay ns"
+          else
+            let delays[$k] = delay
+            if delay > worstdecision
+              let worstdecision = delay
+            end
+          end
+        else
+          if qafter > vhalf
+            let high[$k] = trial[$k]
+            let trial[$k] = trial[$k] - $step/1000
+          else
+            let low[$k] = trial[$k]
+            let trial[$k] = trial[$k] + $step/1000
+          end
+        end
+      end
+      destroy $run
+    end
+
+* both sides of every bracket must have been seen
+    foreach k 0 1 2 3 4 5 6
+      if (low[$k] < -0.5) | (high[$k] > 0.5)
+        set failed = 1
+        echo "threshold_$k not found within +-30 mV ($mode MHz mode, $shift mV)"
+      else
+        let offset = 1000*(low[$k] + high[$k])/2
+        let delay = delays[$k]
+        echo "comparator $k, $mode MHz mode, common mode $shift mV: threshold offset $&offset mV, decision $&delay ns"
+        if abs(offset) > worstoffset
+          let worstoffset = abs(offset)
+        end
       end
     end
   end
-  if $failed = 0
-    echo "decision_ns = $&worst"
-  end
 end
 
-* supply current in power-down, then in the 20 MHz mode after the bias has started
-alterparam select = 0
-alterparam halfmode = 1
-alterparam period = 50n
-alterparam pdhold = 1
-reset
-tran 2.5n 600n
-let iddpd = 1
-meas tran iddpd avg i(Vsupply) from=10n to=28n
-let idd20 = 1
-meas tran idd20 avg i(Vsupply) from=400n to=600n
-let iddpdua = -iddpd*1e6
-let idd20ua = -idd20*1e6
-echo "idd_pd_ua = $&iddpdua"
-echo "idd_20_ua = $&idd20ua"
-
-* input capacitance per side at zero input, clock low
-alterparam halfmode = 0
-alterparam period = 25n
-alterparam pdhold = 0
-alterparam acrun = 1
-alterparam cx2 = 0
-reset
-ac dec 1 1meg 1meg
-let cinff = abs(imag(i(Vac)))/(2*pi*1e6)*1e15
-echo "cin_ff = $&cinff"
+if $failed = 0
+  echo "offset_max_mv = $&worstoffset"
+  echo "decision_ns = $&worstdecision"
+end
 .endc
 .end

@@ -1,10 +1,12 @@
 okaloop lf_ac: loop-filter response of the 20 MHz mode at f against the 40 MHz mode at 2f, input and DAC paths
+.param trim=6
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/opamp.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/dac.spice
+.include $ROOT/benches/trim.inc
 
 * supply and references through their source resistance
 Vdd vdd 0 {vdd}
@@ -23,14 +25,14 @@ Vpd_b pd_b 0 {vdd}
 Vhold hold 0 0
 Vhold_b hold_b 0 {vdd}
 Vclk clk 0 0
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 {vdd}
-Vtrim2 trim2 0 {vdd}
-Vtrim3 trim3 0 0
-Vtrim0_b trim0_b 0 {vdd}
-Vtrim1_b trim1_b 0 0
-Vtrim2_b trim2_b 0 0
-Vtrim3_b trim3_b 0 {vdd}
+Vtrim0 trim0 0 {vdd*floor(trim-2*floor(trim/2))}
+Vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+Vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+Vtrim3 trim3 0 {vdd*floor(trim/8)}
+Vtrim0_b trim0_b 0 {vdd-vdd*floor(trim-2*floor(trim/2))}
+Vtrim1_b trim1_b 0 {vdd-vdd*(floor(trim/2)-2*floor(trim/4))}
+Vtrim2_b trim2_b 0 {vdd-vdd*(floor(trim/4)-2*floor(trim/8))}
+Vtrim3_b trim3_b 0 {vdd-vdd*floor(trim/8)}
 
 * input: AC differential, 50 Ohm per side
 Vinp input_p 0 dc 0.8 ac 0.5
@@ -39,16 +41,19 @@ Rinp input_p inp 50
 Rinn input_n inn 50
 
 * DAC code: three units high, three low and one at mid-rail, so the loop sits at zero without a
-* quantizer; bit 3 steps from low to high for one period, a full two-unit step
+* quantizer; the DACs stay attached as the virtual grounds' load
 Vhigh high_source 0 {vdd}
 Rhigh high_source high 100
 Rlow 0 low 100
 Vmid mid_source 0 {vdd/2}
 Rmid mid_source mid 100
-Vstep step_source 0 pulse(0 {vdd} 0.5u 100p 100p 24.9n 100u)
-Rstep step_source step 100
-Vstep_b step_b_source 0 pulse({vdd} 0 0.5u 100p 100p 24.9n 100u)
-Rstep_b step_b_source step_b 100
+
+* DAC path: AC current at the DAC outputs, in each mode scaled by the unit currents that the
+* DACs carry there, so the DACs' own halving is in the comparison
+Idac1p 0 vg1p dc 0 ac 0
+Idac1n 0 vg1n dc 0 ac 0
+Idac2p 0 vg2p dc 0 ac 0
+Idac2n 0 vg2n dc 0 ac 0
 
 Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_gate pd pd_b vdd 0 bias
 
@@ -57,9 +62,9 @@ Xint1 inp inn vg1p vg1n x1p x1n x1p x1n vcm ibias_op1 half half_b pd pd_b hold h
 Xint2 x1p x1n vg2p vg2n x2p x2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold hold_b
 + trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd 0 integrator2
 
-Xdac1 vg1n vg1p high high high step low low mid low low low step_b high high mid
+Xdac1 vg1n vg1p high high high low low low mid low low low high high high mid
 + iref_dac1 half half_b pd pd_b vdd 0 dac
-Xdac2 vg2n vg2p high high high step low low mid low low low step_b high high mid
+Xdac2 vg2n vg2p high high high low low low mid low low low high high high mid
 + iref_dac2 half half_b pd pd_b vdd 0 dac
 
 * the quantizer loads x2
@@ -73,72 +78,68 @@ Rleak2n vg2n x2p 1Meg
 
 .control
 set num_threads=1
+
 op
 let supply = v(vdd)
-let half_supply = supply / 2
 set supply_volts = "$&supply"
-set half_volts = "$&half_supply"
+let unit1 = abs(@m.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
+let unit2 = abs(@m.xdac2.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac2.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
+set reference = "$&unit1"
+echo "unit currents, 40 MHz mode: $&unit1 $&unit2"
+set dac2_weight = "$&unit2"
 
-* 40 MHz mode: input path by AC from fs/64 to fs/2, DAC path by a one-period step of bit 3
+* 40 MHz mode: input path, then the DAC path with DAC2 weighted by its unit current
 ac dec 10 625k 20Meg
 let input40 = v(x2p) - v(x2n)
-set ac40 = $curplot
-tran 1n 2.1u 0 2n
-linearize v(x2p) v(x2n)
-let pulse40 = v(x2p) - v(x2n)
-set tran40 = $curplot
+set ac_input40 = $curplot
+alter vinp acmag = 0
+alter vinn acmag = 0
+let weight2 = $dac2_weight / $reference
+alter idac1n acmag = 1
+alter idac1p acmag = 1
+alter idac1p acphase = 180
+alter idac2n acmag = $&weight2
+alter idac2p acmag = $&weight2
+alter idac2p acphase = 180
+ac dec 10 625k 20Meg
+let dac40 = v(x2p) - v(x2n)
+set ac_dac40 = $curplot
 
-* 20 MHz mode: every frequency and time scaled by two, the bench leak too
+* 20 MHz mode: the bench leak scales too; the injected currents follow the DACs' unit currents
 alter vhalf dc = $supply_volts
 alter vhalf_b dc = 0
 alter rleak1p = 2Meg
 alter rleak1n = 2Meg
 alter rleak2p = 2Meg
 alter rleak2n = 2Meg
-alter @vstep[pulse] = [ 0 $supply_volts 1u 100p 100p 49.9n 100u ]
-alter @vstep_b[pulse] = [ $supply_volts 0 1u 100p 100p 49.9n 100u ]
+op
+let unit1 = abs(@m.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
+let unit2 = abs(@m.xdac2.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac2.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
+let weight1 = unit1 / $reference
+let weight2 = unit2 / $reference
+echo "unit currents, 20 MHz mode: $&unit1 $&unit2"
+echo "DAC unit currents against the 40 MHz mode: DAC1 $&weight1, DAC2 $&weight2"
+alter idac1n acmag = $&weight1
+alter idac1p acmag = $&weight1
+alter idac2n acmag = $&weight2
+alter idac2p acmag = $&weight2
+ac dec 10 312.5k 10Meg
+let dac20 = v(x2p) - v(x2n)
+set ac_dac20 = $curplot
+alter idac1n acmag = 0
+alter idac1p acmag = 0
+alter idac2n acmag = 0
+alter idac2p acmag = 0
+alter vinp acmag = 0.5
+alter vinn acmag = 0.5
 ac dec 10 312.5k 10Meg
 let input20 = v(x2p) - v(x2n)
-set ac20 = $curplot
-tran 2n 4.2u 0 4n
-linearize v(x2p) v(x2n)
-let pulse20 = v(x2p) - v(x2n)
-let time20 = time
 
-* input path: 20 MHz response at f against 40 MHz response at 2f
-let gain_input = vecmax(abs(db({$ac20}.input20) - db({$ac40}.input40)))
-let phase_input = vecmax(abs(cph({$ac20}.input20) - cph({$ac40}.input40))) * 180 / pi
-
-* DAC path: transform of the step response over 64 periods from the step
-let pulse40 = {$tran40}.pulse40
-let time40 = {$tran40}.time
-let step40 = time40[1] - time40[0]
-let step20 = time20[1] - time20[0]
-let base40 = pulse40[0.5u / step40 - 1]
-let base20 = pulse20[1u / step20 - 1]
-let in40 = (time40 ge 0.5u) * (time40 lt 2.1u)
-let in20 = (time20 ge 1u) * (time20 lt 4.2u)
-let gain_dac = 0
-let phase_dac = 0
-let k = 0
-while k <= 15
-  let w40 = 2 * pi * 40e6 / 64 * 32 ^ (k / 15)
-  let w20 = w40 / 2
-  let real40 = mean(in40 * (pulse40 - base40) * cos(w40 * (time40 - 0.5u))) * length(in40) * step40
-  let imag40 = -mean(in40 * (pulse40 - base40) * sin(w40 * (time40 - 0.5u))) * length(in40) * step40
-  let real20 = mean(in20 * (pulse20 - base20) * cos(w20 * (time20 - 1u))) * length(in20) * step20
-  let imag20 = -mean(in20 * (pulse20 - base20) * sin(w20 * (time20 - 1u))) * length(in20) * step20
-  * the 20 MHz response lasts twice as long, so its transform is twice the 40 MHz one
-  let ratio_db = 10 * log10((real20 ^ 2 + imag20 ^ 2) / (4 * (real40 ^ 2 + imag40 ^ 2)))
-  let angle = (atan(imag20 / real20) - atan(imag40 / real40)) * 180 / pi
-  let angle = angle - 180 * floor((angle + 90) / 180)
-  let f40 = w40 / (2 * pi)
-  echo "DAC path at $&f40 Hz (40 MHz mode): $&ratio_db dB, $&angle deg"
-  let gain_dac = max(gain_dac, abs(ratio_db))
-  let phase_dac = max(phase_dac, abs(angle))
-  let k = k + 1
-end
-
+* 20 MHz response at f against 40 MHz response at 2f, phase unwrapped
+let gain_input = vecmax(abs(db(input20) - db({$ac_input40}.input40)))
+let phase_input = vecmax(abs(cph(input20) - cph({$ac_input40}.input40))) * 180 / pi
+let gain_dac = vecmax(abs(db({$ac_dac20}.dac20) - db({$ac_dac40}.dac40)))
+let phase_dac = vecmax(abs(cph({$ac_dac20}.dac20) - cph({$ac_dac40}.dac40))) * 180 / pi
 let gain_error = max(gain_input, gain_dac)
 let phase_error = max(phase_input, phase_dac)
 echo "input path: $&gain_input dB, $&phase_input deg; DAC path: $&gain_dac dB, $&phase_dac deg"

@@ -62,4 +62,4 @@ Xload5 d5 0 0 fixture fixture out5 sky130_fd_sc_hd__buf_1
 Xload6 d6 0 0 fixture fixture out6 sky130_fd_sc_hd__buf_1
 
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd) i(vdd)
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ready)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ready) v(trim_drive) v(trim_virtual)

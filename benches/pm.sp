@@ -79,7 +79,7 @@ Ibias 0 bias_drive dc 0 ac 0
 
 .control
 set num_threads=1
-save vdd x1p x1n l1p l1n x2p x2n l2p l2n bias_gate bias_drive op1a op2a op1b op2b
+save vdd trim_drive trim_virtual x1p x1n l1p l1n x2p x2n l2p l2n bias_gate bias_drive op1a op2a op1b op2b
 + vdp1#branch vdn1#branch vdp2#branch vdn2#branch vbias#branch
 op
 let supply = v(vdd)

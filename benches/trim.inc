@@ -7,7 +7,6 @@ Xtrim_resistor trim_drive trim_virtual 0 vdd vdd 0 resistor_bank length=169
 Xtrim_capacitor trim_top trim_virtual 0 trim_high trim_high 0 trim_high 0 0 trim_high vdd 0 capacitor_bank
 Vtrim_top trim_top 0 0.8
 Vtrim_high trim_high 0 {vdd}
-.save v(trim_drive) v(trim_virtual)
 
 .control
 * R C from the replica's pole; code 6 gives 25 of the bank's 50 fF units and each step one more.

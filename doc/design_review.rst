@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before circuit work by reviewers who had only the requirements and the plan.
 They worked concrete cases through it by hand and with a small sampled-data loop model, and no
-circuit was simulated at that stage. A second review of the plan added the cases S1 to S4.
+circuit was simulated at that stage. A second review of the plan added the cases S1 to S4, and the review of the first cut (every block
+as transistors, working at typical) added C1 to C14.
 The table keeps each finding, its fix and the bench or run that covers it. The status column says
 whether that cover runs now or arrives with the corner work, the layout or the model.
 
@@ -63,20 +64,22 @@ whether that cover runs now or arrives with the corner work, the layout or the m
        steps of 0.89% of full scale).
      - medium
      - Wake-up is measured at zero differential input through matched source impedances. The final
-       value is the mean of the last 256 cycles, not the planned 512, to keep CI inside its time limit.
+       value is the mean of the 128 cycles after the 2 us mark, not the planned 512, to keep CI inside
+       its time limit. The final value must lie within 1% of zero and codes 3 and 4 must each fill a
+       quarter of that record.
      - wakeup row; the model prints the wander against input level
-     - wakeup runs now; model print-out pending
+     - wakeup runs; model print-out pending
    * - R7
      - Power-down release frees C1 and C2 about 0.3 us before the DAC current exists, so the start
        state is random.
      - high
-     - A ready signal from the bias starts a sequence on falling clock edges: the registers are
-       freed first and the C1 and C2 shorts three edges later. While C2 is shorted, DAC2 through Rz
-       closes a loop around the quantizer that settles to codes 3 and 4, so the integrators never
-       start from the reset code of zero. The DACs start with the bias, and the shorts carry their
-       current until then.
-     - wakeup, bias_startup
-     - runs now
+     - A ready signal from the bias (the DAC reference past two thirds of its value) starts a
+       sequence on falling clock edges: the registers are freed first and the C1 and C2 shorts three
+       edges later. While C2 is shorted, DAC2 through Rz closes a loop around the quantizer that
+       settles to codes 3 and 4. The registers reset to code 3, so before they run the DACs push one
+       unit, not seven, into the held integrators.
+     - wakeup, bias_startup, swing rows from release
+     - runs
    * - R8
      - The DC error budget leaves out the return sources, the sqrt(2) of the 20 MHz mode, unit
        mismatch before DWA and the averaging residue, giving 1.92 to 2.2% against 2%.
@@ -88,9 +91,10 @@ whether that cover runs now or arrives with the corner work, the layout or the m
    * - R9
      - The input-to-x2 response contains neither DAC, so the DAC halving went untested.
      - medium
-     - lf_ac also takes a one-LSB DAC pulse response in each mode and compares its transform.
+     - lf_ac also drives the DAC path by AC current at both DACs' outputs, each scaled by the unit
+       current that its DAC carries in that mode, so the DACs' own halving is in the comparison.
      - lf_gain_match, lf_phase_match
-     - runs now
+     - runs
    * - R10
      - The register delay is 0.54 to 0.78 ns at ss -40 C, about 1 ns with the driver, and it is a
        fixed time, not a fixed share of the period.
@@ -124,10 +128,11 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - Wake-up at zero input cannot see a DAC reference that is still settling, because the average
        is zero for any DAC current.
      - medium
-     - Not built yet. The wakeup bench must also require DAC1's reference current to stay within 1%
-       of final from the start of the 32-cycle window.
-     - wakeup (pending)
-     - pending
+     - The wakeup bench reads the current of one DAC1 unit (its cells share every bias line with the
+       other six) once a period and requires it within 1% of final from the start of the first
+       settled 32-cycle window.
+     - wakeup; tests/test_benches.py
+     - runs
    * - S3
      - With DWA between the SR latches and the registers, d[6:0] is no longer a thermometer code.
      - medium
@@ -142,3 +147,87 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - Both NTF zeros stay at DC. The design has no resonator resistor.
      - dc rows
      - built
+   * - C1
+     - Resistor-bank gates are standard-Vt at 0.8 V. At ss, 1.62 V, -40 C R_in reads 26 to 73 kOhm instead of 22, and the V-to-I loop has -7 degrees of margin, the bias 4 us of start-up and the DC benches 3.35% of FS of error.
+     - high
+     - Low-Vt gates in every resistor bank. Opened, both gates sit 0.6 V or more past their off rail, so the low-Vt branch leaks little.
+     - pm (V-to-I loop at every corner), dc rows, lf rows
+     - runs
+   * - C2
+     - dac_bias's bias-line pass gates and the op-amp tail-gate pass device are standard NMOS near mid-rail, so DAC1's current took 1.42 us to settle at ss -40 C.
+     - medium
+     - Low-Vt pass devices in dac_bias and opamp_cell.
+     - wakeup (DAC1 current), bias_startup
+     - runs
+   * - C3
+     - The common-mode loops have 13 to 20 dB of gain, so x2's common mode sits at 0.68 to 0.82 V and the outer thresholds move 33 to 60 mV. The comparator bench pinned the common mode at 0.8 V.
+     - high
+     - A common-mode error amplifier with a mirror load and Miller capacitors from the outputs. The comparator bench drives the quantizer at op-amp 2's own output common mode and 30 mV either side, in both modes, with each q loaded by a register.
+     - comparator rows, pm_other_loops
+     - runs
+   * - C4
+     - The full-scale chain matches to 1.11% one sigma (reference copy 0.91%, amplifier offset 0.47%, R_ref against 2 R_in 0.45%, DAC1 units 0.33%).
+     - high
+     - Reference copies of four times the area and a larger amplifier pair: 0.746% one sigma over 30 samples. Standard-Vt copies do not fit the headroom at ss, -40 C. Not met against the 0.33% one-sigma target.
+     - fullscale_mismatch (the project's own row, 30 samples), dc mismatch rows
+     - pending
+   * - C5
+     - The DACs run into the held integrators at start-up, because the registers hold code 0 while the reference is up; ready comes 0.9 us after release at ss -40 C.
+     - high
+     - The registers reset to code 3 (one unit off balance). ready is the reference past two thirds of its value, with no delay capacitor, and the start sequence counts clock edges after it.
+     - swing rows from release, wakeup
+     - runs
+   * - C6
+     - wakeup passes a dead modulator: a constant code prints settle_us = 0.025.
+     - high
+     - The final value must lie near zero with codes 3 and 4 each in a quarter of the final record, ready must rise, and DAC1's current must be settled from the window's start.
+     - wakeup; tests/test_benches.py (stuck, offset and no-ready cases)
+     - runs
+   * - C7
+     - lf_ac's DAC path is a truncated pulse response, blind to phase, and the phase is taken modulo 180 degrees.
+     - medium
+     - AC current injection at the DAC outputs with the DACs attached, continuous phase. The register and driver delay belongs to the loop delay and is printed by the retiming bench.
+     - lf rows; retiming bench
+     - runs
+   * - C8
+     - pm runs on an ideal bias and hand copies of the op-amp and bias loops.
+     - medium
+     - The integrators and the bias bring their loop breaks out as ports. pm drives both chains from real bias blocks and opens every loop at those ports, with the design values as defaults.
+     - pm rows
+     - runs
+   * - C9
+     - startup watches only op-amp 1 and the DAC references, and ready can rise before the references settle.
+     - medium
+     - startup watches every bias output in the ramp and the release, compares each with its design value and checks ready's timing.
+     - bias_startup
+     - pending at three points
+   * - C10
+     - power counts the bench's clock buffers and output loads, and its test cannot tell the modes apart.
+     - low
+     - The fixture has its own supply. The test's load differs between the modes and draws nothing in the first microsecond.
+     - power rows; tests/test_benches.py
+     - runs
+   * - C11
+     - The measurement tests pass copies of the decks with levels reversed, dropped or misplaced.
+     - medium
+     - Tests put the worst level at each of the five positions in turn, place the DC windows between their ramps, and fail stuck, offset and ready-less wake-ups.
+     - make test
+     - runs
+   * - C12
+     - xfer40 and xfer20 run with trtol 20 and reltol 2e-3, which change the codes.
+     - medium
+     - Default tolerances everywhere, bypass in the modulator fixture only.
+     - transfer rows
+     - runs
+   * - C13
+     - bit_b leads bit by 0.1 to 0.2 ns in both directions, so one direction is make-before-break and the other break-before-make.
+     - medium
+     - Both paths have two stages, the splitter inverter on one and an always-on transmission gate on the other. The lead of bit_b on a rising bit now matches its lag on a falling bit within 34 to 42 ps over the corners.
+     - retiming bench (bit_skew_asymmetry_ps)
+     - runs
+   * - C14
+     - CI took 107 minutes on 8 cores, about 790 CPU minutes.
+     - high
+     - Bypass in the clocked runs, shorter DC and wake-up records, default tolerances, the stretch row on the binding row's runs.
+     - each landing's CI duration; doc/benches.md
+     - runs

@@ -278,7 +278,7 @@ set cmfb_items [list \
     [nmos xop_xcmfb_xnc 5 0.5 xop_cmfb xop_cmfb vss] \
     [nmos xop_xcmfb_xmbias 4 1 ibias ibias vss] \
     [nmos xop_xcmfb_xmboff 1 0.15 ibias pd vss] \
-    [nmos xop_xcmfb_xmt 0.8 4 xop_xcmfb_ctail ibias vss] \
+    [nmos xop_xcmfb_xmt 0.42 4 xop_xcmfb_ctail ibias vss] \
     [nmos xop_xcmfb_xma 4 1 xop_xcmfb_senseload xop_xcmfb_sense xop_xcmfb_ctail nfet_01v8_lvt] \
     [nmos xop_xcmfb_xmb 4 1 xop_xcmfb_refload vcm xop_xcmfb_ctail nfet_01v8_lvt]]
 set left_n [concat $cmfb_items [cell_nmos xop_xa vgp vgn drivep driven pd_b pd]]
@@ -311,18 +311,14 @@ rect nwell $start $y $right [expr {$y + [row_height $items]}]
 set width [expr {max($width, $right)}]
 set y [channel]
 
-# Compensation capacitors of both cells, the sense bypass capacitors and the
-# common-mode amplifier's Miller capacitors
+# Compensation capacitors of both cells and the common-mode amplifier's Miller capacitors
 set compensation [mim_cell 4.85 12.125 3]
-set bypass [mim_cell 5 5 1]
-set miller [mim_cell 10 10 1]
+set miller [mim_cell 7.07 7.07 1]
 set items {}
 # three compensation units to a column
 foreach name {xop_xa_xcc0 xop_xa_xcc3} {
     lappend items [list $compensation $name {top xop_first_p bottom xop_first_n}]
 }
-lappend items [list $bypass xop_xcmfb_xcsp {top outp bottom xop_xcmfb_sense}]
-lappend items [list $bypass xop_xcmfb_xcsn {top outn bottom xop_xcmfb_sense}]
 lappend items [list $miller xop_xcmfb_xcmp {top outp bottom xop_xcmfb_refload}]
 lappend items [list $miller xop_xcmfb_xcmn {top outn bottom xop_xcmfb_refload}]
 foreach name {xop_xb_xcc3 xop_xb_xcc0} {

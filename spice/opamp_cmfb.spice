@@ -11,22 +11,28 @@ XMBOFF ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * 1 MOhm per side: this load does not halve with the mode, so it is kept light
 XRSP outp sense vss sky130_fd_pr__res_high_po_0p35 l=1080
 XRSN outn sense vss sky130_fd_pr__res_high_po_0p35 l=1080
-* bypass caps put the sense pole far above the common-mode crossover
-XCSP outp sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCSN outn sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* error amplifier
-* 2x the bias diode, 20 uA
-XMT ctail ibias vss vss sky130_fd_pr__nfet_01v8 w={8*scale} l=1 nf=1 ad={0.29*8*scale} as={0.29*8*scale} pd={2*(8*scale+0.29)} ps={2*(8*scale+0.29)}
-* low Vt for headroom at 0.8 V
-XMA senseload sense ctail vss sky130_fd_pr__nfet_01v8_lvt w={4*scale} l=0.5 nf=1 ad={0.29*4*scale} as={0.29*4*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}
-* matched to MA
-XMB refload vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w={4*scale} l=0.5 nf=1 ad={0.29*4*scale} as={0.29*4*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}
-* diode, keeps the pair balanced
-XPA senseload senseload vdd vdd sky130_fd_pr__pfet_01v8_lvt w={4*scale} l=0.5 nf=1 ad={0.29*4*scale} as={0.29*4*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}
-* matched to PA
-XPB refload refload vdd vdd sky130_fd_pr__pfet_01v8_lvt w={4*scale} l=0.5 nf=1 ad={0.29*4*scale} as={0.29*4*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}
-* 1:1 copy of the reference side
+* error amplifier with a mirror load, about 55 dB of loop gain
+* The pair runs on 0.25 uA so that its gm over the Miller caps (about 3.5 uS over
+* 0.2 pF) puts the loop's integrator zero near 3 MHz, well under the 15 to 90 MHz
+* crossover of the path through the caps. Above that zero the sense node's own pole
+* costs no margin, so it needs no bypass caps.
+* 1/40 of the bias diode
+XMT ctail ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* low Vt for headroom at 0.8 V; 4 um2 for offset
+XMA senseload sense ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB refload vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low Vt for headroom; long for output resistance and matching
+XPA senseload senseload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB refload senseload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Miller caps from the outputs, 0.1 pF each; each also loads its output differentially
+XCMP outp refload sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCMN outn refload sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* refload floats in power-down, which would turn XPC on into XNOFF
+XPOFF refload pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* control diode
+* about 10 uA at balance
 XPC cmfb refload vdd vdd sky130_fd_pr__pfet_01v8_lvt w={4*scale} l=0.5 nf=1 ad={0.29*4*scale} as={0.29*4*scale} pd={2*(4*scale+0.29)} ps={2*(4*scale+0.29)}
 * 2.5x the control devices in each cell
 XNC cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w={5*scale} l=0.5 nf=1 ad={0.29*5*scale} as={0.29*5*scale} pd={2*(5*scale+0.29)} ps={2*(5*scale+0.29)}

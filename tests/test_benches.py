@@ -15,9 +15,10 @@ CYCLE = "floor(time/{period} - 0.5)"
 EVERY_FOURTH = f"(({CYCLE}) - 4*floor(({CYCLE})/4) == 0)"
 
 
-def run_deck(tmp_path, bench, code, drop=None):
+def run_deck(tmp_path, bench, code, drop=None, ready="0.3u", cell_step="0.2u"):
     """Run a bench with the stand-in fixture and return its figures."""
-    fixture = FIXTURE.read_text().replace("CODE", f"({code})")
+    fixture = (FIXTURE.read_text().replace("CODE", f"({code})").replace("READY", ready)
+               .replace("CELLSTEP", cell_step))
     if drop:
         fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith(drop))
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -46,7 +47,8 @@ def period_of(bench):
     return 50e-9 if bench.endswith("20") else 25e-9
 
 
-@pytest.mark.parametrize("bench, switch", [("dc40", "5.5u"), ("dc20", "10.0u")])
+# the switch lies between the two averaging windows
+@pytest.mark.parametrize("bench, switch", [("dc40", "4.6u"), ("dc20", "9.0u")])
 def test_dc_error_is_zero_at_exact_levels(tmp_path, bench, switch):
     # codes 6,5,5,5 average +0.5 FS; codes 1,2,2,2 average -0.5 FS
     every_fourth = EVERY_FOURTH.format(period=period_of(bench))
@@ -74,18 +76,76 @@ def test_transfer_error_takes_the_worst_of_five(tmp_path, bench):
     assert run_deck(tmp_path, bench, "7")["error_pct"] == pytest.approx(170.0, abs=0.01)
 
 
+# level boundaries between the averaging windows of each transfer bench
+BOUNDARIES = {"xfer40": ["4.7u", "8.4u", "12.1u", "15.8u"],
+              "xfer20": ["8.7u", "16.1u", "23.5u", "30.9u"]}
+LEVELS = [-0.7, -0.35, 0.0, 0.35, 0.7]
+
+
+def level_code(bench, codes):
+    """A code expression that holds codes[k] through the k-th level's window."""
+    expression = str(codes[-1])
+    for boundary, code in reversed(list(zip(BOUNDARIES[bench], codes))):
+        expression = f"(time < {boundary} ? {code} : {expression})"
+    return expression
+
+
+@pytest.mark.parametrize("bench", ["xfer40", "xfer20"])
+@pytest.mark.parametrize("worst", range(5))
+def test_transfer_error_finds_the_worst_level_wherever_it_is(tmp_path, bench, worst):
+    # the nearest codes leave at most 14.3% FS of error; the worst level is pushed two codes off
+    codes = [1, 2, 4, 5, 6]
+    codes[worst] += 2 if LEVELS[worst] <= 0 else -2
+    expected = max(abs((2 * code - 7) / 7 - level) for code, level in zip(codes, LEVELS))
+    figures = run_deck(tmp_path, bench, level_code(bench, codes))
+    assert figures["error_pct"] == pytest.approx(100 * expected, abs=0.01)
+
+
+ALTERNATING = f"3 + ({CYCLE.format(period=25e-9)} - 2*floor({CYCLE.format(period=25e-9)}/2))"
+
+
 def test_wakeup_reads_the_end_of_the_last_window_off_final(tmp_path):
     # code 0 until 0.9875 us, then 3 and 4 alternately: the first clean window ends at sample 71
-    code = f"time < 0.9875u ? 0 : 3 + ({CYCLE.format(period=25e-9)} - 2*floor({CYCLE.format(period=25e-9)}/2))"
+    code = f"time < 0.9875u ? 0 : {ALTERNATING}"
     figures = run_deck(tmp_path, "wakeup", code)
     assert figures["settle_us"] == pytest.approx((71 - 4) * 0.025, abs=1e-6)
+    assert figures["ready_us"] == pytest.approx(0.2, abs=1e-3)
 
 
-def test_power_reads_the_supply_load(tmp_path):
+def test_wakeup_waits_for_the_dac_current(tmp_path):
+    # the cells are 2% off until 1.5125 us: sample 60 is the last outside 1%, so the first
+    # window that starts with the current settled ends at sample 92
+    code = f"time < 0.9875u ? 0 : {ALTERNATING}"
+    figures = run_deck(tmp_path, "wakeup", code, cell_step="1.5125u")
+    assert figures["settle_us"] == pytest.approx((92 - 4) * 0.025, abs=1e-6)
+
+
+@pytest.mark.parametrize("code", ["3", "4", "0"])
+def test_wakeup_fails_a_stuck_modulator(tmp_path, code):
+    # a constant code settles at once, but it is not a live modulator at zero input
+    assert "settle_us" not in run_deck(tmp_path, "wakeup", code)
+
+
+def test_wakeup_fails_an_offset_modulator(tmp_path):
+    # 3 and 4 alternate, but every eighth code is 5: the average sits 7.1% of FS off zero
+    eighth = f"(({CYCLE.format(period=25e-9)}) - 8*floor(({CYCLE.format(period=25e-9)})/8) == 0)"
+    code = f"{eighth} ? 5 : {ALTERNATING}"
+    assert "settle_us" not in run_deck(tmp_path, "wakeup", code)
+
+
+def test_wakeup_needs_ready(tmp_path):
+    code = f"time < 0.9875u ? 0 : {ALTERNATING}"
+    figures = run_deck(tmp_path, "wakeup", code, ready="9u")
+    assert "settle_us" not in figures
+    assert "ready_us" not in figures
+
+
+def test_power_reads_each_mode_from_its_own_window(tmp_path):
     figures = run_deck(tmp_path, "power", "4")
-    # 1.8 V across 1 kOhm
+    # 1.8 V across 1 kOhm in the 40 MHz mode and half that current in the 20 MHz mode; the
+    # stand-in draws nothing in the first microsecond, so an early window reads low
     assert figures["p40_mw"] == pytest.approx(3.24, rel=1e-3)
-    assert figures["p20_mw"] == pytest.approx(3.24, rel=1e-3)
+    assert figures["p20_mw"] == pytest.approx(1.62, rel=1e-3)
 
 
 @pytest.mark.parametrize("bench, figure", [("dc40", "error_pct"), ("xfer40", "error_pct"),

@@ -1,10 +1,14 @@
 * Stand-in for the modulator fixture in the bench tests: a programmed output code, known integrator
-* outputs and a resistive supply load. The test sets the parameters and the code expression.
+* outputs, a ready signal, one DAC1 unit of level-1 devices named as in the real hierarchy, and a
+* supply load that differs between the modes. The test sets the parameters and the code expression.
 
 Vdd vdd 0 {vdd}
-Rload vdd 0 1k
 Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 Vhalf half 0 {halfmode*vdd}
+
+* supply load: 1.8 V over 1 kOhm in the 40 MHz mode, half of it in the 20 MHz mode, none in the
+* first microsecond, so a swapped mode or a window moved into the start reads differently
+Bload vdd 0 I = (time > 1u) * v(vdd) / 1k * (1 - 0.5 * v(half) / v(vdd))
 
 * output code: changes half a period after each multiple of the period, like the retiming registers
 Bd0 d0 0 V = {vdd} * (CODE > 0)
@@ -22,3 +26,40 @@ Vx2p xdut.x2p 0 sin(0.8 0.1 1Meg)
 Vx2n xdut.x2n 0 sin(0.8 -0.1 1Meg)
 Rinp input_p 0 1k
 Rinn input_n 0 1k
+
+* ready rises at READY
+Vready xdut.ready 0 pwl(0 0 READY 0 {READY + 1n} {vdd})
+
+* trim replica nodes, saved by the fixture
+Vtrim_drive trim_drive 0 0.8
+Rtrim trim_drive trim_virtual 1k
+
+* DAC1 unit 0: eight devices whose gate steps by 1% of the overdrive at CELLSTEP, 2% of current
+.model stand_in_n nmos level=1 vto=0.5 kp=100u
+.model stand_in_p pmos level=1 vto=-0.5 kp=100u
+.subckt sky130_fd_pr__nfet_01v8 d g s b
+msky130_fd_pr__nfet_01v8 d g s b stand_in_n w=1u l=1u
+.ends
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
+msky130_fd_pr__pfet_01v8_lvt d g s b stand_in_p w=1u l=1u
+.ends
+.subckt unit_stand_in ngate pgate supply
+Xpa1 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
+Xpa2 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
+Xpb1 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
+Xpb2 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
+Xna1 supply ngate 0 0 sky130_fd_pr__nfet_01v8
+Xna2 supply ngate 0 0 sky130_fd_pr__nfet_01v8
+Xnb1 supply ngate 0 0 sky130_fd_pr__nfet_01v8
+Xnb2 supply ngate 0 0 sky130_fd_pr__nfet_01v8
+.ends
+.subckt dac_stand_in ngate pgate supply
+Xu0 ngate pgate supply unit_stand_in
+.ends
+.subckt okaloop_stand_in ngate pgate supply
+Xdac1 ngate pgate supply dac_stand_in
+.ends
+Vcells cells_supply 0 1.8
+Vngate cells_ngate 0 pwl(0 1.005 CELLSTEP 1.005 {CELLSTEP + 1n} 1.0)
+Vpgate cells_pgate 0 pwl(0 0.795 CELLSTEP 0.795 {CELLSTEP + 1n} 0.8)
+Xdut cells_ngate cells_pgate cells_supply okaloop_stand_in

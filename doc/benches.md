@@ -3,46 +3,51 @@
 Every bench is a plain ngspice deck in benches/ that prints its figures as `name = value`. The
 modulator benches include benches/modulator.inc, which wraps the okaloop instance in its bench:
 supply and references through 20 Ohm, the clock from a pulse source through two kit inverters
-(100 ps edges), the inputs through 50 Ohm per side, one kit buffer on each output bit, and trim code 6.
-Power-down is released at 0.1 us. Each output code is read in the middle of its period.
+(100 ps edges), the inputs through 50 Ohm per side and one kit buffer on each output bit. The clock
+buffers and the output loads run from a supply of their own, so the supply current is the
+modulator's alone. Power-down is released at 0.1 us, and each output code is read in the middle of
+its period. The first integrator is simulated from its extracted layout in every bench (`make
+layout` builds it); every other block is simulated as its schematic with estimated wire loads.
+
+## Trim search
+
+Every bench that contains the loop filter first measures a replica of one R_in bank and one C1 bank
+at code 6 by AC at 1 MHz, at the corner and temperature of the run, and picks the code that brings
+the product back to its value at tt, 27 C (27.16 ns). C1 has 25 units of 50 fF at code 6 and gains
+one unit for each step, so the code is round(25 x 27.16 ns / RC - 19), clamped to 0..15. The bench
+then sets the trim pins with `alterparam` and `reset`, which keeps the run's mismatch sample, and
+prints trim_rc_ns and trim_code. The replica has its own mismatch draw, a few tenths of a percent
+against 4% trim steps. This stands in for the product's own calibration from d[6:0], which comes
+with the model.
+
+| Corner | RC at code 6 | Code |
+|---|---|---|
+| tt, 27 C | 27.16 ns | 6 |
+| ss, -40 C (res and cap high) | 35.16 ns | 0 |
+| ss, 85 C | 37.02 ns | 0 |
+| ff, -40 C (res and cap low) | | 15 |
+| ff, 85 C | | 14 |
+
+## Benches and figures
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| lf_ac | The loop filter built from its blocks with the bias and the quantizer as load, held at zero by a bench leak that scales with the mode. The input path by AC, and the DAC path by a one-period step of one unit, transformed over 64 periods. The 20 MHz mode at f is compared with the 40 MHz mode at 2f from fs/64 to fs/2. | gain_err_db, phase_err_deg |
-| dc40, dc20 | Release at zero input, a ramp to +50% of full scale over 32 cycles, 8 cycles of settling and a 128-cycle average, then the same at -50%. The swing is the largest integrator output from release on. | error_pct, swing_v |
-| xfer40, xfer20 | The same at -70, -35, 0, +35 and +70% of full scale, each level ramped in over 16 cycles and settled for 4, worst of the five. This is the longest run, so its step and Newton tolerances are looser (trtol 20, reltol 0.002). | error_pct |
-| pm | Middlebrook double injection in each integrator loop with its real loads, in each op-amp's common-mode loop and in the bias V-to-I loop, both modes. | int1_40_deg, int1_20_deg, int2_40_deg, int2_20_deg, aux_min_deg |
-| startup | The bias after a 10 us supply ramp and after power-down release, every output loaded by a consumer's diode. | bias_settle_us |
-| wakeup | Release at zero differential input, 40 MHz mode. The last 32-cycle average that lies more than 1% of full scale from the mean of the last 256 cycles marks the settling time. The plan asked for 512 cycles. We halved it to keep CI inside its time limit, which leaves the final value known to 0.11% of full scale. | settle_us |
-| power | Supply power with a -6 dBFS tone, averaged over 60 cycles from 1.5 us after power-down release in each mode. | p40_mw, p20_mw |
-| comparator | The quantizer alone, driven through 200 Ohm with a 40 MHz clock. Each threshold is found by a 1.25 mV-per-cycle ramp, and the decision time at a few mV of overdrive. | threshold_0 to threshold_6, offset_max_mv, decision_ns |
+| lf_ac | The loop filter from its blocks with the bias, both DACs and the quantizer attached, held at zero by a bench leak that scales with the mode. The input path by AC, and the DAC path by AC current at both DACs' outputs, each scaled in each mode by the unit current that its DAC carries there. The 20 MHz mode at f is compared with the 40 MHz mode at 2f from fs/64 to fs/2, phase unwrapped. | gain_err_db, phase_err_deg |
+| dc40, dc20 | Release at zero input, a ramp to +50% of full scale over 16 cycles, 4 cycles of settling and a 128-cycle average, then a ramp to -50% over 24 cycles, 4 cycles and another average. The swing is the largest integrator output from release on. | error_pct, swing_v |
+| xfer40, xfer20 | The same at -70, -35, 0, +35 and +70% of full scale, each level ramped in over 16 cycles and settled for 4, worst of the five. | error_pct |
+| pm | Middlebrook double injection at the loop breaks that the blocks bring out: each integrator's op-amp outputs against its loads (differential and common-mode loops) and the bias block's V-to-I amplifier against the mirror gates, both modes, on real bias blocks. | int1_40_deg, int1_20_deg, int2_40_deg, int2_20_deg, aux_min_deg |
+| startup | The bias after a 10 us supply ramp and after power-down release, every output loaded as in the modulator. | bias_settle_us |
+| wakeup | Release at zero differential input, 40 MHz mode. The final value is the mean of the 128 cycles after the 2 us mark. It must lie within 1% of FS of zero, codes 3 and 4 must each fill a quarter of that record, ready must rise, and one DAC1 unit's current must be within 1% of its final value from the start of the first 32-cycle window that stays within 1% of FS. | settle_us, ready_us |
+| power | Supply power with a -6 dBFS tone, averaged over 60 cycles from 1 us after power-down release in each mode. | p40_mw, p20_mw |
+| comparator | The quantizer alone, driven through 200 Ohm at the common mode that op-amp 2 delivers and 30 mV either side, both modes, each output loaded by a register. Each threshold is found by a slow ramp, and the decision time at a few mV of overdrive. | offset_max_mv, decision_ns |
+| fullscale | The bias, two R_in banks and DAC1 at code 7 into 0.8 V virtual grounds: full scale against 0.8 V in both modes, and its four terms. | error_pct, error20_pct |
+| retiming | The registers and switch drivers with their loads: reset code, clock-to-bit delay and the bit_b-to-bit crossing skew in both directions. | bit_skew_asymmetry_ps, clk_to_bit_ns |
 | spectrum40 | 8192 output codes with a -6 dBFS tone at bin 83, 40 MHz mode, and the in-band SNDR from tools/spectrum.py. Run by `make spectrum`, not by CI. | sndr40_db |
+| int1_loop | The drawn first integrator alone, extracted: op-amp 1's margin in its integrator loop, the worse mode (signoff/integrator1.toml). | pm_deg |
 
-Block benches that no row reads stay beside them: opamp (gain, bandwidth and current of each op-amp),
-dac (full-scale current in both modes) and retiming (clock to bit delay).
+Block benches that no row reads stay beside them: opamp (gain, bandwidth and current of each op-amp)
+and dac (full-scale current in both modes).
 
 The measurements that the decks make are tested in tests/test_benches.py, which runs each deck's own
-control section on a programmed output code with known answers.
-
-## CPU time
-
-One run is one ngspice process on one core. The whole modulator has 1,320 transistors, and a clocked
-cycle costs about 4 s of CPU at 40 MHz, mostly in device evaluation. The times below were taken on the
-design machine (8 cores) on 2026-12-19, with the benches of this commit, and set each bench's minutes.
-
-| Bench | Runs in a whole sign-off | CPU minutes a run |
-|---|---|---|
-| lf_ac | 6 | 3 to 4 |
-| dc40 | 8 (3 corners, 5 mismatch samples) | 23 to 27 |
-| dc20 | 8 | 23 to 27 |
-| xfer40, xfer20 | 1 each | 41 to 45 |
-| pm | 6 | 0.5 |
-| startup | 6 | 1.5 |
-| wakeup | 9 (6 temperatures, 3 for the stretch row) | 23 to 27 |
-| power | 1 | 17 |
-| comparator | 3 | 3 |
-| planted fault (lf_ac again) | 6 | 3 to 4 |
-
-That adds up to about 800 CPU minutes, about 105 minutes on 8 cores, well over the 30 minutes that CI
-aims at and under its hard limit of 120. The dc benches dominate, because their 128-cycle averages,
-32-cycle ramps and five mismatch samples are all clocked transistor cycles.
+control section on a programmed output code with known answers, on a stand-in fixture
+(tests/cases/synthetic_modulator.inc).

@@ -77,3 +77,66 @@ list with its figures.
 With the typical trim code the RC product at ff, 85 C is about 0.78 of nominal. The integrators swing
 to 1.7 V in the DC benches there, and at zero input the code leaves its 3-4 alternation, so no 32-cycle
 window stays within 1% of the final value in the 8.5 us run. The trim search at the corners is the fix.
+
+## Bypass gave the stability bench a false operating point
+
+With `.option bypass=1` set for every simulation, the pm bench at tt, -40 C found an operating point
+where the constant-gm core sat near its zero-current state (op-amp bias diode at 0.32 V instead of
+0.74 V), and op-amp 1 and 2 read 20 and 2 degrees of margin. The same deck without bypass finds the
+running state, and a bias-only deck finds it with or without nodesets. Bypass is now set only in the
+modulator fixture, where every run starts in power-down and the saving (17%) matters.
+
+## Op-amp 2 lost its margin at ff on the real bias
+
+Fed from the real constant-gm bias instead of an ideal 10 uA, op-amp 2 read 45.7 degrees at ff, 85 C
+with the trim search's code 14, against 50. The bias gives more current there, so the crossover
+rose to 80 to 87 MHz. Compensation 2.6 gave 49.6 degrees and 3.0 gives 51.6 to 53.3 degrees at ff,
+so op-amp 2 now has compensation 3.0 (pm bench, ff, both temperatures).
+
+## The drawn first integrator moved the loop-filter phase match
+
+lf_ac at tt, 27 C reads 1.39 degrees of phase difference between the modes with the schematic first
+integrator and 3.18 degrees with the extracted one (op-amp 2 compensation 3.0; 1.17 and 2.95
+degrees with 2.0). The extraction adds 60 and 45 fF on the second-stage and feedforward nodes of
+op-amp 1 and lowers its margin from 77 to 68 degrees, and the extra excess phase does not scale
+exactly with the mode, since op-amp 1's crossover ratio between modes is 1.87, not 2. It stays on
+the pending list with its figures.
+
+## Bias V-to-I loop unstable at ss, -40 C (fixed)
+
+The standard-Vt resistor-bank gates were nearly off at ss, 1.62 V, -40 C, so R_ref read far too
+high and the V-to-I loop gave -7 degrees. Low-Vt gates in every resistor bank and pass device bring
+it to 54.9 degrees there (pm bench, real loads), and 59.5 to 61.9 degrees at the other corners.
+
+## A larger V-to-I amplifier collapsed its margin
+
+For matching, the V-to-I amplifier's pair was made W20 L2 with a W27 L4 load and a 20 uA tail. The
+margin fell to 0 to 5 degrees: the pair's gate capacitance on the 40 kOhm reference node made a
+second pole, and the load's mirror pole came down too. The pair is now W8 L2 with the first cut's
+load and a 10 uA tail, and the larger reference copies' gates plus 2 pF set the dominant pole.
+
+## ready rose during the supply ramp
+
+Without its delay capacitor, ready rose at 0.9 V of supply during the ramp, because the reference
+gate line floated low before the core ran and the copies conducted. The start-up node now holds the
+gate line at vdd and the detector low until the core runs.
+
+## Layout: resistor bends, heads, via spacing and dummies
+
+The first integrator's layout needed several rounds against DRC and LVS. A 0.35 um snake of two
+14 um segments extracted as 23.97 um because each bend reads short, so the degeneration resistor is
+drawn as 16.015 um segments (28.2 um extracted). The generator leaves no metal 1 on snake heads, so
+the script adds the contact and metal 1 itself. The kit's via1 procedure widened metal 1 into the
+next riser (232 spacing errors), so the script draws its own via1 with the wider enclosure along the
+riser. A single-unit MIM dummy missed its joining bar, and floating dummies left ngspice to find the
+operating point only by a transient fallback, so end dummies are tied to vss. Metal 3 ending under the
+compensation MIMs broke capm.11 and capm.2b, so MIM rows are keep-out zones. The standard-cell ground
+rail stopped 0.41 um short of the tap cell, which LVS refused.
+
+## Layout: long tracks and coupling cost op-amp 1 its margin
+
+With every net run out to metal-3 lines at the far right, op-amp 1's margin fell to 53.9 degrees on
+the extracted cell (81 degrees on the schematic). Local metal-3 lines near each net's terminals and
+the second-stage devices next to the axis bring it to 61.9 degrees at ss, -40 C. Alphabetical track
+order had put outp beside vgn in every channel (75 fF against 56 fF on the other side); the virtual
+grounds now sit on the channel edges and the outputs in the middle.
