@@ -1,5 +1,5 @@
 * Constant-gm core, start-up, reference mirrors, vcm divider and ready detector
-.subckt bias_core vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_node nbias pd pd_b vdd vss dac2_scale=0.9475
+.subckt bias_core vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready balanced ref_gate ref_node nbias pd pd_b vdd vss dac2_scale=0.9475
 
 * constant-gm core, K = 4
 XN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,6 +21,12 @@ XPS1 start pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 nf=1 ad=0.12 as=0.
 XNS1 start nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * injector from the pmos diode into the nmos diode, self-limiting
 XNS2 pbias start nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start stays high until the core runs; while it does, the reference gates are held off and
+* ready low, so a rising supply cannot turn the copies fully on before the loop regulates
+XPSI start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNSI start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPSG ref_gate start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSD detect start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias outputs, 10 uA each
 * long L against the drain voltage difference to the core
@@ -29,11 +35,11 @@ XPO2 ibias_op2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as
 XPO3 ibias_quant pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference current, pass device and two copies
-* large area for matching of the DAC reference copies
-XPR0 ref_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPR1 dac1_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* DAC2's copy scaled to set its unit current; wide enough that the width effect does not reach the ratio
-XPR2 dac2_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={40*dac2_scale} l=4 nf=1 ad={11.6*dac2_scale} as={11.6*dac2_scale} pd={80*dac2_scale+0.58} ps={80*dac2_scale+0.58}
+* 640 um2 each for the copies' matching; their gates are the V-to-I loop's compensation too
+XPR0 ref_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPR1 dac1_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* DAC2's copy scaled to set its unit current
+XPR2 dac2_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={80*dac2_scale} l=8 nf=1 ad={23.2*dac2_scale} as={23.2*dac2_scale} pd={160*dac2_scale+0.58} ps={160*dac2_scale+0.58}
 * cascodes on vrefn hold the three drains equal; the pass cascode may enter triode at ff, where the drains still agree
 XPC0 ref_node vrefn ref_main vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC1 iref_dac1 vrefn dac1_main vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -43,27 +49,31 @@ XPC2 iref_dac2 vrefn dac2_main vdd sky130_fd_pr__pfet_01v8_lvt w={16*dac2_scale}
 XRV1 vrefp vcm vss sky130_fd_pr__res_high_po_0p69 l=100
 XRV2 vcm vrefn vss sky130_fd_pr__res_high_po_0p69 l=100
 
-* ready: reference copy against a core fraction
+* ready: the reference copy above a core fraction and the V-to-I amplifier balanced. The balance
+* term holds ready low in a supply ramp until the supply lets ref_node reach vrefp, because the
+* core fraction is still small there and the copy alone would trip early.
 * quarter of the pass device, 3.75 uA
-XPD1 detect ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* quarter of the core diode, 2.5 uA: trips at two thirds of the reference
-XND1 detect nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD1 detect ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* an eighth of the core current, 1.25 uA: trips at a third of the reference, so the kick stops
+* early enough not to overshoot where the core runs hot against the reference (85 C)
+XND1 detect nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2 detect pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum-size pull-downs and inverters; the balance node would float in power-down
+XNB2 balanced pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPI1 detect_b detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNI1 detect_b detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPI2 balanced_b balanced vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNI2 balanced_b balanced vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ready = NOR(detect_b, balanced_b), series pmos doubled to drive the start sequence
+XPI3 ready_mid detect_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPI4 ready balanced_b ready_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNI3 ready detect_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI4 ready balanced_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready delay: a core-derived current charges a MIM capacitor after detection
-* eighth of the core pmos, 1.25 uA
-XPT1 charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XPT2 delay detect_b charge vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNT1 delay detect_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNT2 delay pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.35 pF: ready follows the reference copies by about 30 ns at ff 85 C
-XCT delay vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-XPI2 ready_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNI2 ready_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPI3 ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNI3 ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up of the reference: until the copy detector trips, 20 uA from the core pulls the 16 pF gate line down
+* beside the amplifier's 10 uA, which alone would take about 1 us to slew it
+XNK1 ref_gate detect_b kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down: core gates to their off rails, start-up held off
 XPP1 pbias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -74,8 +84,11 @@ XNP2 start pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 Cw1 nbias vss 5f
 Cw2 pbias vss 5f
 Cw3 start vss 2f
+Cw8 start_b vss 2f
 Cw4 detect vss 2f
 Cw5 ready vss 5f
+Cw9 balanced_b vss 2f
+Cw10 ready_mid vss 1f
 Cw6 source vss 2f
 Cw7 vcm vss 5f
 .ends bias_core

@@ -1,6 +1,6 @@
 * Second integrator: R_12 banks, op-amp, Rz banks in series with trimmed C2 banks, hold switches
 .subckt integrator2 inp inn vgp vgn outp outn drivep driven vcm ibias half half_b pd pd_b hold hold_b
-+ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss length_12=241 length_z=109 scale=1.2 compensation=3 degeneration=1
++ trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss length_12=241 length_z=125 scale=1.2 compensation=3 degeneration=1
 
 * input resistors
 Xr12p inp vgp half half_b vdd vss resistor_bank length={length_12}
