@@ -36,8 +36,8 @@ signoff: layout
 
 sweep:
 	$(PYTHON) tools/coefficient_sweep.py
-	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70
-	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.60 0.70 --clock 20e6
+	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.68 0.80
+	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.68 0.80 --clock 20e6
 
 # 8192-sample transistor spectrum at typical, 40 MHz mode (about six CPU hours)
 spectrum: layout

@@ -35,17 +35,19 @@ let code = floor(ones + 0.5)
 let value = (2 * code - 7) / 7
 let count = length(value)
 
-* final values over the 128 cycles after the 2 us mark
+* final values over the 128 cycles after the 2 us mark: an even count, so a period-2 or period-4
+* pattern at zero input averages to exactly zero
 let release = 4
 let first_final = 84
-let final = mean(value[first_final, count - 1])
-let final_current = mean(cells[first_final, count - 1])
+let last_final = first_final + 127
+let final = mean(value[first_final, last_final])
+let final_current = mean(cells[first_final, last_final])
 
 * a live modulator at zero input alternates codes 3 and 4 and averages near zero
 let threes = 0
 let fours = 0
 let index = first_final
-while index < count
+while index le last_final
   if code[index] = 3
     let threes = threes + 1
   end

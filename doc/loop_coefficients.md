@@ -21,16 +21,21 @@ op-amp 2), the real thresholds (0, +-0.2, +-0.4, +-0.6 V at x2), NRZ DACs switch
 set it reports the peak SQNR over five tone levels (8192 samples, Hann window, 1.25 MHz band) and the
 largest continuous |x1| and |x2| over DC runs at +-50% of full scale that ramp in over 32 cycles.
 
-The chosen set holds the swing well under the 0.86 V target and is within 0.25 dB of the best
-worst-case SQNR found. The figures below come from `make sweep` (the three commands in the Makefile).
+The first set, (0.80, 1.60, 0.70), held the swing well under the 0.86 V target and was within
+0.25 dB of the best worst-case SQNR found. On transistors with the drawn first integrator it settled
+at zero input into a period-6 pattern (3 3 3 4 4 4), whose 32-cycle averages wander by 1.8% of full
+scale, so the wake-up row could never be met. Rz is now 125/109 of its first length with DAC2
+unchanged, which gives (0.80, 1.68, 0.80) within 1%, and the pattern at zero input becomes period 4
+(3 3 4 4), whose 32-cycle averages are exact. The figures below come from `make sweep` (the three
+commands in the Makefile) on 2026-12-20.
 
 | k2 | k1 | k0 | RC factor | peak SQNR, 40 MHz (dB) | peak SQNR, 20 MHz (dB) | largest \|x1\|, \|x2\| at +-50% FS, 40 MHz (V) |
 |---|---|---|---|---|---|---|
-| 0.80 | 1.60 | 0.70 | 0.735 | 57.2 | 60.2 | 2.03 |
-| 0.80 | 1.60 | 0.70 | 0.95 | 63.0 | 63.4 | 0.76 |
-| 0.80 | 1.60 | 0.70 | 1.00 | 62.4 | 62.3 | 0.73 |
-| 0.80 | 1.60 | 0.70 | 1.05 | 63.4 | 62.5 | 0.72 |
-| 0.80 | 1.60 | 0.70 | 1.31 | 57.5 | 58.5 | 0.67 |
+| 0.80 | 1.68 | 0.80 | 0.735 | 62.8 | 63.3 | 1.59 |
+| 0.80 | 1.68 | 0.80 | 0.95 | 63.1 | 62.9 | 0.79 |
+| 0.80 | 1.68 | 0.80 | 1.00 | 62.2 | 62.7 | 0.76 |
+| 0.80 | 1.68 | 0.80 | 1.05 | 62.3 | 62.7 | 0.73 |
+| 0.80 | 1.68 | 0.80 | 1.31 | 58.3 | 58.0 | 0.65 |
 
 The untrimmed extremes (0.735 at ff -40 C, 1.31 at ss 85 C) show why the trim is needed: the swing
 reaches 2 V at the fast end and the SQNR drops under 58 dB at both ends.
@@ -42,7 +47,7 @@ reaches 2 V at the fast end and the SQNR drops under 58 dB at both ends.
 | R_in | 20.0 kOhm (two 40 kOhm branches) | 40 kOhm |
 | C1, C2 | 1.25 pF at trim code 6 | unchanged |
 | R_12 | 28.57 kOhm | 57.1 kOhm |
-| Rz | 12.93 kOhm | 25.9 kOhm |
+| Rz | 14.8 kOhm | 29.7 kOhm |
 | DAC1 unit current | 2.857 uA (full scale 20.0 uA) | 1.429 uA |
 | DAC2 unit current | 2.707 uA (full scale 18.95 uA) | 1.354 uA |
 | DAC reference | 15 uA = 0.6 V / 40 kOhm | unchanged |
