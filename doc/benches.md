@@ -22,11 +22,17 @@ with the model.
 
 | Corner | RC at code 6 | Code |
 |---|---|---|
+| tt, -40 C | 26.10 ns | 7 |
 | tt, 27 C | 27.16 ns | 6 |
+| tt, 85 C | 28.18 ns | 5 |
 | ss, -40 C (res and cap high) | 35.16 ns | 0 |
 | ss, 85 C | 37.02 ns | 0 |
-| ff, -40 C (res and cap low) | | 15 |
-| ff, 85 C | | 14 |
+| ff, -40 C (res and cap low) | 19.47 ns | 15 |
+| ff, 85 C | 20.88 ns | 14 |
+
+At ss the product is 1.29 to 1.36 of its target, just past the trim's reach of 1.32 at code 0, and
+ff at -40 C sits at code 15. The figures come from the lf_ac runs of the whole sign-off of
+2026-12-20.
 
 ## Benches and figures
 

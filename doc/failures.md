@@ -140,3 +140,56 @@ the extracted cell (81 degrees on the schematic). Local metal-3 lines near each 
 the second-stage devices next to the axis bring it to 61.9 degrees at ss, -40 C. Alphabetical track
 order had put outp beside vgn in every channel (75 fF against 56 fF on the other side); the virtual
 grounds now sit on the channel edges and the outputs in the middle.
+
+## Common-mode loops had 13 to 20 dB of gain
+
+The common-mode error amplifier had diode loads, so x1's common mode sat 33 mV and x2's 7 mV under
+vcm at tt, and the crossed comparator pairs moved their outer thresholds with it. The amplifier now
+has a mirror load and 0.1 pF Miller capacitors from the outputs to its high-impedance node, which
+gives 54 to 56 dB of loop gain and keeps x1 and x2 within 5 mV of vcm at tt, ss and ff (our own
+probe deck at the new loop break, and the pm bench). A first try with 0.2 pF and a 2.5 uA tail put
+the integrator zero near 15 MHz, above the drive stage's pole, and showed a 62 dB peak with rising
+phase in the 20 MHz mode; the tail is now 0.25 uA. The 0.2 pF caps also cost op-amp 2 4.7 degrees,
+which is why they were halved and the sense bypass caps removed.
+
+## Comparator bench at the real common mode
+
+Driven at op-amp 2's own output common mode and 30 mV either side of it, as the review asked, the
+crossed input pairs move the outer thresholds by about 0.7 mV per mV of common mode: at tt,
+comparators 0 and 6 sit 21 and 23 mV off with the common mode 30 mV low. Equal gm of the two pairs at
+0.5 and 1.1 V, or the floating resistor string of the plan, would remove it; neither is built. The
+bench also found four cases at tt where q was still low at 3 mV over the bracketed threshold, so a
+decision can depend on the previous one. Both stay on the pending list.
+
+## Bias start-up looked slow at ff, -40 C
+
+The start-up bench showed the core currents at ff, -40 C still outside 2% 0.72 us after ready. The
+trapezoidal rule left a decaying point-to-point ring (about 2%, alternating every 2 ns step) on the
+metered currents after the pd edge. The start-up bench now integrates with gear, which gives
+0.001 us after ready there. No tolerance was changed.
+
+## ready rose before the V-to-I loop regulated
+
+During a supply ramp at 85 C, ready rose at about 1.1 V of supply, before the references reached a
+third of their final value, because the detector's threshold follows the core current, which is
+still low there. ready now also needs the V-to-I amplifier to be balanced (a half-size copy of its
+mirror diode against an eighth of the core current), so it waits until ref_node reaches vrefp.
+
+## The idle pattern at zero input wandered by 1.8% of full scale
+
+With the drawn first integrator, the loop at zero input settled into a period-6 pattern (3 3 3 4 4 4)
+at tt, whose 32-cycle averages move by up to two code steps, 1.8% of FS, so the wake-up row was
+missed at every corner. The schematic integrator gave a period-4 pattern. A longer Rz (125 against
+109 um, k0 from 0.70 to 0.80) brings the extracted loop to period 4 with occasional slips of one
+step (a 3.5 us trial at tt). The wake-up bench also averaged its final value over 129 samples, one
+more than intended, so even a clean pattern read 0.11% off zero; it now takes exactly 128. At 85 C the
+wake-up now settles in 1.28 to 1.55 us. At -40 C the pattern still slips by two steps or leaves codes
+3 and 4 (settle 4.45 to 5.18 us), and the row stays pending.
+
+## Start transient at ss, -40 C
+
+dc40 at ss, -40 C reads 1.48 to 1.56 V of integrator swing about 0.4 us after the integrators are
+freed, before any input is applied, with Rz at 109 or 125 um and with the input ramp moved later.
+The first run at this corner, with the earlier bias block, read 0.93 V. The later ready at that corner
+(0.44 us after release, waiting for the balanced V-to-I loop) and the DAC references' last 3% step
+near 0.32 us are the suspects; it is not fixed yet.
