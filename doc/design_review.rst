@@ -5,8 +5,9 @@ The plan was reviewed before circuit work by reviewers who had only the requirem
 They worked concrete cases through it by hand and with a small sampled-data loop model, and no
 circuit was simulated at that stage. A second review of the plan added the cases S1 to S4, and the review of the first cut (every block
 as transistors, working at typical) added C1 to C14.
-The table keeps each finding, its fix and the bench or run that covers it. The status column says
-whether that cover runs now or arrives with the corner work, the layout or the model.
+The table keeps each finding, its fix and the bench or run that covers it. The status column gives
+the state in the whole sign-off of 2026-12-20, or says that the cover arrives with the model or the
+logic.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +35,7 @@ whether that cover runs now or arrives with the corner work, the layout or the m
        continuous peaks of x1 and x2 (0.76 V at most over the trimmed range). DC benches start at zero
        input and ramp the level in.
      - swing_40, swing_20 (whole run from power-down release)
-     - tt now; ss and ff with the corners
+     - met at tt and ff; 1.48 V (40 MHz) and 1.06 V (20 MHz) at ss from a start transient, pending
    * - R3
      - The RC product spreads from 0.735 to 1.31 of nominal. No untrimmed coefficient set holds the
        ff swing and the ss SNDR together.
@@ -42,7 +43,8 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - 4-bit binary MIM trim of C1 and C2 (0.76 to 1.36 of nominal, one code for both modes). Benches
        at a corner search the code on the first integrator's RC.
      - sweep over the RC factor; dc, swing and wakeup rows at ss and ff
-     - trim built; search at the corners pending
+     - replica RC search in every bench with the loop filter (codes 0 to 15); ss sits just past the
+       trim's reach
    * - R4
      - A differential-difference preamp with both pairs at 0.8 V runs out of overdrive near 0.2 V,
        so the outer comparators trip at the wrong level and the ideal SQNR falls to 34 dB.
@@ -51,14 +53,14 @@ whether that cover runs now or arrives with the corner work, the layout or the m
        compares x2p with one tap and the mirrored tap with x2n, so both of its pairs are balanced at
        the threshold.
      - comparator bench: seven thresholds within 20 mV at ss -40 C and ff 85 C
-     - runs now
+     - pending: unclean decisions at op-amp 2's real common mode
    * - R5
      - Op-amp cells joined only at their inputs and outputs keep their inner pole and feedforward
        zero fixed in hertz, giving 2.5 to 7.6 degrees and 0.1 to 0.9 dB between the modes.
      - high
      - Both cells are joined at every internal node and one cell's currents are cut.
      - lf_gain_match, lf_phase_match, pm rows
-     - runs now on the schematic; extracted with the layout
+     - gain and pm rows met with the first integrator extracted; phase up to 4.0 degrees, pending
    * - R6
      - The wake-up criterion is tighter than the settled loop's own wander (32-cycle averages move in
        steps of 0.89% of full scale).
@@ -87,7 +89,7 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - Push-pull DAC units, so source and sink mismatch goes to common mode only. Each mode is
        budgeted on its own.
      - dc_error_40_mismatch, dc_error_20_mismatch
-     - mismatch samples with the corner work
+     - met (0.45 to 1.56% of FS over 5 samples in each mode)
    * - R9
      - The input-to-x2 response contains neither DAC, so the DAC halving went untested.
      - medium
@@ -101,21 +103,21 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - medium
      - 1 ns is budgeted. The sweep carries it in both modes and k0 is chosen with it.
      - coefficient sweep; model SNDR rows; lf rows
-     - sweep now; model pending
+     - sweep runs; model pending
    * - R11
      - R_ref had no switch, so the input gate's resistance entered the full scale.
      - medium
      - R_ref is two banks exactly like R_in in series, gates on, with both gated ends at the middle
        node near 0.8 V where R_in's gates sit, so R_ref is twice R_in with its switches.
      - dc rows over corners
-     - built; corners pending
+     - met at every corner (DC error 0.22 to 0.67% of FS)
    * - R12
      - CI time missed the planted faults and the DWA gates (150 to 285 CPU minutes).
      - medium
      - Each bench's CPU time is measured and set as its minutes. Faults aim at short rows held at
        one corner. The long transistor spectrum is a make target.
      - CI duration in each landing's log
-     - runs now
+     - runs
    * - S1
      - The trim calibration by the variance of the output's first difference at zero input cannot
        see the RC error, because the code alternates 3 and 4 for RC factors from 0.735 to 1.31.
@@ -164,7 +166,7 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - high
      - A common-mode error amplifier with a mirror load and Miller capacitors from the outputs. The comparator bench drives the quantizer at op-amp 2's own output common mode and 30 mV either side, in both modes, with each q loaded by a register.
      - comparator rows, pm_other_loops
-     - runs
+     - loop met (54.7 degrees or more); comparator rows pending
    * - C4
      - The full-scale chain matches to 1.11% one sigma (reference copy 0.91%, amplifier offset 0.47%, R_ref against 2 R_in 0.45%, DAC1 units 0.33%).
      - high
@@ -200,7 +202,7 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - medium
      - startup watches every bias output in the ramp and the release, compares each with its design value and checks ready's timing.
      - bias_startup
-     - pending at three points
+     - met at every corner (0.22 to 0.47 us)
    * - C10
      - power counts the bench's clock buffers and output loads, and its test cannot tell the modes apart.
      - low
@@ -229,5 +231,5 @@ whether that cover runs now or arrives with the corner work, the layout or the m
      - CI took 107 minutes on 8 cores, about 790 CPU minutes.
      - high
      - Bypass in the clocked runs, shorter DC and wake-up records, default tolerances, the stretch row on the binding row's runs.
-     - each landing's CI duration; doc/benches.md
+     - each landing's CI duration; Benches, section CPU time
      - runs

@@ -57,3 +57,33 @@ and dac (full-scale current in both modes).
 The measurements that the decks make are tested in tests/test_benches.py, which runs each deck's own
 control section on a programmed output code with known answers, on a stand-in fixture
 (tests/cases/synthetic_modulator.inc).
+
+## CPU time
+
+One run is one ngspice process on one core. The whole modulator has about 1,330 transistors plus the
+extracted parasitics of the first integrator, and a clocked cycle costs about 2.7 s of CPU at tt.
+The times below are the wall times of each run in the whole sign-off of 2026-12-20 on the design
+machine (8 cores, every core busy, so they stand for CPU time), and each bench's minutes in the
+configuration leave room above them.
+
+| Bench | Runs in a whole sign-off | Minutes a run |
+|---|---|---|
+| xfer40, xfer20 | 1 each, tt | 36 |
+| dc40 | 8 (3 corners, 5 mismatch samples) | 14 to 17 |
+| dc20 | 8 | 14 to 18 |
+| wakeup | 6 (3 corners at -40 and 85 C) | 10 to 15 |
+| comparator | 3 | 10 to 11 |
+| power | 1 | 9 |
+| lf_ac | 6 | 1.3 to 1.9 |
+| pm | 6 | 0.9 to 1.2 |
+| startup | 6 | 1.0 to 1.1 |
+| fullscale | 30 (mismatch samples at tt) | under 0.1 |
+| retiming | 3 | under 2 |
+| planted fault (lf_ac again) | 6 | 2 minutes in all |
+| integrator1 configuration (DRC, LVS, extraction, int1_loop, layout fault) | 1 | 1 in all |
+
+The whole `.ci/run` took 64.8 minutes on 8 cores and 469 CPU minutes (2026-12-20, clean clone).
+The DC benches are 54% of it. On a machine with 2 cores the same run would need about four hours,
+far over CI's limit of 120 minutes, so the next additions (the model, the DWA gates) must come with
+fewer device evaluations in the clocked runs: a leaner comparator is the first candidate, since the
+seven comparators are about 400 of the devices and switch on every edge.
