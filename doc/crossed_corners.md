@@ -39,4 +39,17 @@ mobility, so with slow devices and a high supply, or fast devices and high resis
 end 11 to 15% off the law's value and the bench refuses them. The law needs the process term before
 this check can hold at the crossings; until then the case is listed in signoff/pending.
 
-The comparator bench at the crossings is recorded below where it was run.
+## Comparator at two crossings
+
+The comparator bench ran at the two low-supply crossings, ss_passives_low and ff_hot_low, and was
+stopped by the configuration's 10-minute limit in the 20 MHz part, so neither run prints its row
+figures. What it printed before the stop, for the 40 MHz mode:
+
+| Crossing | Thresholds at op-amp 2's common mode | With the common mode 30 mV off | Decision time |
+|---|---|---|---|
+| ss_passives_low | within 3 mV | up to 21 mV (comparators 0 and 6) | 1.67 to 2.97 ns |
+| ff_hot_low | within 3 mV | up to 27 mV (comparator 6); comparator 0 still low at 3 mV over its threshold | 0.65 to 0.70 ns |
+
+At ss_passives_low the middle comparator takes 2.97 ns against the 3 ns row, so the crossing with
+slow devices, low passives and 1.62 V is the quantizer's tightest case for decision time. The other
+two crossings were not run.
