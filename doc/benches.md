@@ -82,7 +82,10 @@ configuration leave room above them.
 | planted fault (lf_ac again) | 6 | 2 minutes in all |
 | integrator1 configuration (DRC, LVS, extraction, int1_loop, layout fault) | 1 | 1 in all |
 
-The whole `.ci/run` took 64.8 minutes on 8 cores and 469 CPU minutes (2026-12-20, clean clone).
+The whole `.ci/run` took 64.8 minutes on 8 cores and 469 CPU minutes (2026-12-20, clean clone); a
+second run on a clean clone with the final pending list took 66.5 minutes and 441 CPU minutes while
+the crossed-corner runs shared the machine, and ended in SIGNOFF OPEN for okaloop and SIGNOFF PASS
+for integrator1.
 The DC benches are 54% of it. On a machine with 2 cores the same run would need about four hours,
 far over CI's limit of 120 minutes, so the next additions (the model, the DWA gates) must come with
 fewer device evaluations in the clocked runs: a leaner comparator is the first candidate, since the
