@@ -157,7 +157,7 @@ which is why they were halved and the sense bypass caps removed.
 Driven at op-amp 2's own output common mode and 30 mV either side of it, as the review asked, the
 crossed input pairs move the outer thresholds by about 0.7 mV per mV of common mode: at tt,
 comparators 0 and 6 sit 21 and 23 mV off with the common mode 30 mV low. Equal gm of the two pairs at
-0.5 and 1.1 V, or the floating resistor string of the plan, would remove it; neither is built. The
+0.5 and 1.1 V, or a floating resistor string between x2p and x2n, would remove it; neither is built. The
 bench also found four cases at tt where q was still low at 3 mV over the bracketed threshold, so a
 decision can depend on the previous one. Both stay on the pending list.
 
