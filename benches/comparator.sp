@@ -38,6 +38,8 @@ Vqpd qpd 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
 Vqpdb qpd_b 0 PWL(0 0 5n 0 5.1n {vdd})
 
 * drive through 200 Ohm and the node's capacitance per side; the stair is rewritten for each run
+* (the averaging resistors load each side with 23 kOhm at 40 MHz, so the 200 Ohm moves every
+* threshold, as seen at the source, outward by 0.9%: 5 mV at +-0.6 V)
 Vcommon common 0 0.8
 Vstair stair 0 PWL(0 -0.8 1u -0.8)
 Bx2p x2psource 0 V = v(common) + v(stair)/2
@@ -61,16 +63,24 @@ Xregister6 clk q6 qpd_b 0 0 vdd vdd state6 sky130_fd_sc_hd__dfrtn_1
 .control
 set num_threads=1
 option noinit
+* KLU: about 14% less CPU than the default solver at tt, same decisions
+option klu
 option bypass=1
+* the default reltol resolves the latch input nodes only to about 1 mV, which is the
+* overdrive under test: decisions near a threshold then follow the time grid
+option reltol=1e-4
 save v(vdd) v(x2p) v(x2n) i(vquantmeter) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 set failed = 0
 
-* Every run puts eight rising edges on the quantizer: edge 0 at a level under all thresholds,
-* then edge k+1 at threshold k plus its trial offset. The level changes at the falling edges,
-* when the DACs switch in the modulator, so each comparator comes to its trial from 0.2 V under.
-* A successive approximation over 0 and +-16, 8, 4, 2 mV brackets each threshold within
-* 2 mV inside +-30 mV; a threshold never bracketed fails. A last run at 3 mV over each
-* bracket gives the decision times.
+* Every search run puts eight rising edges on the quantizer: edge 0 at a level under all
+* thresholds, then edge k+1 at threshold k plus its trial offset. The level changes at the
+* falling edges, when the DACs switch in the modulator, so each comparator comes to its trial
+* from 0.2 V under, after a low decision. A successive approximation over 0 and +-16, 8, 4, 2 mV
+* brackets each threshold within 2 mV inside +-30 mV; a threshold never bracketed fails.
+* A last run climbs the same stair at 3 mV over each bracket's middle, where every comparator
+* must rise after a low decision, then descends it at 3 mV under the middle, where every
+* comparator must fall after a high decision 0.2 V over: the decision time is the worse of the
+* two, and a decision that depends on the one before by 2 mV or more fails.
 
 setplot const
 let worstoffset = 0
@@ -79,7 +89,8 @@ let trial = vector(7)
 let low = vector(7)
 let high = vector(7)
 let delays = vector(7)
-let levels = vector(8)
+let falls = vector(7)
+let levels = vector(15)
 
 op
 let supply = v(vdd)
@@ -95,13 +106,11 @@ foreach mode 40 20
   end
   alter vbiaspd dc = 0
   alter vbiaspdb dc = $supply_volts
-  let period = 25n*$mode/40
+  let period = 25n*40/$mode
   let plus = period/2 - 100p
   set clock_high = "$&plus"
   set clock_period = "$&period"
   alter @vclock[pulse] = [ $supply_volts 0 59.95n 100p 100p $clock_high $clock_period ]
-  let stop = 60n + 7.5*period
-  set stop_time = "$&stop"
 
 * common mode of op-amp 2 in this mode
   op
@@ -115,9 +124,7 @@ foreach mode 40 20
   setplot const
   let opamp_cm = $delivered_volts
   let deliveredmv = opamp_cm*1000
-  let quantua = $quant_amps*1e6
   echo "x2_cm_$mode = $&deliveredmv"
-  echo "quantizer bias $&quantua uA"
 
   foreach shift 0 30 -30
     let common = opamp_cm + $shift/1000
@@ -127,26 +134,38 @@ foreach mode 40 20
     let low = 0*low - 1
     let high = 0*high + 1
     let delays = 0*delays
+    let falls = 0*falls
 
     foreach step 16 8 4 2 0 3
       setplot const
-* the last run sits 3 mV over the middle of each bracket
-      if $step = 3
-        let trial = (low + high)/2 + 0.003
-      end
+* edges: 8 for a search run, 15 for the last run
+      let edges = 8
       let levels[0] = -0.7
       foreach k 0 1 2 3 4 5 6
         let position = $k + 1
         let levels[position] = 0.2*($k - 3) + trial[$k]
       end
+      if $step = 3
+        let edges = 15
+        foreach k 0 1 2 3 4 5 6
+          let position = $k + 1
+          let levels[position] = 0.2*($k - 3) + (low[$k] + high[$k])/2 + 0.003
+          let position = 14 - $k
+          let levels[position] = 0.2*($k - 3) + (low[$k] + high[$k])/2 - 0.003
+        end
+      end
+      let stop = 60n + (edges - 0.5)*period
+      set stop_time = "$&stop"
       set points = ( 0 -0.7 )
-      foreach e 1 2 3 4 5 6 7
-        let switch = 60n + ($e - 0.5)*period
+      let step_edge = 1
+      while step_edge < edges
+        let switch = 60n + (step_edge - 0.5)*period
         let switchend = switch + 100p
-        let previous = $e - 1
+        let previous = step_edge - 1
         let before = levels[previous]
-        let after = levels[$e]
+        let after = levels[step_edge]
         set points = ( $points $&switch $&before $&switchend $&after )
+        let step_edge = step_edge + 1
       end
       alter @vstair[pwl] = [ $points ]
       tran 2.5n $stop_time
@@ -154,40 +173,76 @@ foreach mode 40 20
 
       setplot const
       let index = vector(length({$run}.time))
-      foreach k 0 1 2 3 4 5 6
-        let edge = 60n + ($k + 1)*period
-        let probe = edge + period/2 - 0.2n
-        let i = vecmin(index + 1e9*(1 - ({$run}.time gt probe)))
-        let qafter = {$run}.q{$k}[i]
-        let i = vecmin(index + 1e9*(1 - ({$run}.time gt edge - 2n)))
-        let qbefore = {$run}.q{$k}[i]
-        if qbefore > vhalf
-          set failed = 1
-          echo "comparator $k: q high before its trial edge ($mode MHz mode, $shift mV)"
-        end
-        if $step = 3
-* decision: clk and q crossing half the supply, interpolated
-          let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.clk gt vhalf))))
-          let tclk = {$run}.time[i-1] + (vhalf - {$run}.clk[i-1])*({$run}.time[i] - {$run}.time[i-1])/({$run}.clk[i] - {$run}.clk[i-1])
-          let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.q{$k} gt vhalf))))
-          let tq = {$run}.time[i-1] + (vhalf - {$run}.q{$k}[i-1])*({$run}.time[i] - {$run}.time[i-1])/({$run}.q{$k}[i] - {$run}.q{$k}[i-1])
-          let delay = (tq - tclk)*1e9
-          if (qafter < vhalf) | (delay < 0) | (delay > period*0.5e9)
-            set failed = 1
-            echo "comparator $k: no clean decision at 3 mV over its threshold ($mode MHz mode, $shift mV): q $&qafter V, delay $&delay ns"
-          else
-            let delays[$k] = delay
-            if delay > worstdecision
-              let worstdecision = delay
-            end
+* direction 1: the climb, -1: the descent of the last run
+      set directions = 1
+      if $step = 3
+        set directions = ( 1 -1 )
+      end
+      foreach direction $directions
+        foreach k 0 1 2 3 4 5 6
+          let edge = 60n + ($k + 1)*period
+          if $direction < 0
+            let edge = 60n + (14 - $k)*period
           end
-        else
-          if qafter > vhalf
-            let high[$k] = trial[$k]
-            let trial[$k] = trial[$k] - $step/1000
+          let probe = edge + period/2 - 0.2n
+          let i = vecmin(index + 1e9*(1 - ({$run}.time gt probe)))
+          let qafter = {$run}.q{$k}[i]
+          let i = vecmin(index + 1e9*(1 - ({$run}.time gt edge - 2n)))
+          let qbefore = {$run}.q{$k}[i]
+          if ($direction > 0) & (qbefore > vhalf)
+            set failed = 1
+            echo "comparator $k: q high before its trial edge ($mode MHz mode, $shift mV)"
+          end
+          if ($direction < 0) & (qbefore < vhalf)
+            set failed = 1
+            echo "comparator $k: q low before its descending trial edge ($mode MHz mode, $shift mV)"
+          end
+          if $step = 3
+* q must end on the side of its trial; q that never crossed has no decision time
+            let wrong = qafter lt vhalf
+            if $direction < 0
+              let wrong = qafter gt vhalf
+            end
+            if wrong
+              set failed = 1
+              if $direction > 0
+                echo "comparator $k: no clean decision at 3 mV over its threshold ($mode MHz mode, $shift mV): q $&qafter V"
+              else
+                echo "comparator $k: no clean decision at 3 mV under its threshold ($mode MHz mode, $shift mV): q $&qafter V"
+              end
+            else
+* decision: clk and q crossing half the supply, interpolated
+              let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.clk gt vhalf))))
+              let tclk = {$run}.time[i-1] + (vhalf - {$run}.clk[i-1])*({$run}.time[i] - {$run}.time[i-1])/({$run}.clk[i] - {$run}.clk[i-1])
+              if $direction > 0
+                let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.q{$k} gt vhalf))))
+              else
+                let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.q{$k} lt vhalf))))
+              end
+              let tq = {$run}.time[i-1] + (vhalf - {$run}.q{$k}[i-1])*({$run}.time[i] - {$run}.time[i-1])/({$run}.q{$k}[i] - {$run}.q{$k}[i-1])
+              let delay = (tq - tclk)*1e9
+              if (delay < 0) | (delay > period*0.5e9)
+                set failed = 1
+                echo "comparator $k: decision outside the half period ($mode MHz mode, $shift mV, direction $direction): $&delay ns"
+              else
+                if $direction > 0
+                  let delays[$k] = delay
+                else
+                  let falls[$k] = delay
+                end
+                if delay > worstdecision
+                  let worstdecision = delay
+                end
+              end
+            end
           else
-            let low[$k] = trial[$k]
-            let trial[$k] = trial[$k] + $step/1000
+            if qafter > vhalf
+              let high[$k] = trial[$k]
+              let trial[$k] = trial[$k] - $step/1000
+            else
+              let low[$k] = trial[$k]
+              let trial[$k] = trial[$k] + $step/1000
+            end
           end
         end
       end
@@ -202,7 +257,8 @@ foreach mode 40 20
       else
         let offset = 1000*(low[$k] + high[$k])/2
         let delay = delays[$k]
-        echo "comparator $k, $mode MHz mode, common mode $shift mV: threshold offset $&offset mV, decision $&delay ns"
+        let fall = falls[$k]
+        echo "comparator $k, $mode MHz mode, common mode $shift mV: threshold offset $&offset mV, rise $&delay ns, fall $&fall ns"
         if abs(offset) > worstoffset
           let worstoffset = abs(offset)
         end

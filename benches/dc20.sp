@@ -2,14 +2,15 @@ okaloop dc20: 128-cycle DC averages at +-50% of full scale and integrator swing,
 .param period=50n halfmode=1 trim=6 release_time=0.1u
 .include $ROOT/benches/modulator.inc
 
-* zero input from release, ramp to +50% FS over 16 cycles, settle 4, average 128,
+* zero input until the integrators are free (1.28 us at the latest, ss), ramp to +50% FS over
+* 16 cycles, settle 4, average 128,
 * ramp to -50% FS over 24 cycles, settle 4, average 128
-Vinp input_p 0 pwl(0 0.8 1.0u 0.8 1.8u 1.0 8.4u 1.0 9.6u 0.6)
-Vinn input_n 0 pwl(0 0.8 1.0u 0.8 1.8u 0.6 8.4u 0.6 9.6u 1.0)
+Vinp input_p 0 pwl(0 0.8 1.4u 0.8 2.2u 1.0 8.8u 1.0 10.0u 0.6)
+Vinn input_n 0 pwl(0 0.8 1.4u 0.8 2.2u 0.6 8.8u 0.6 10.0u 1.0)
 
 .control
 set num_threads=1
-tran 50n 16.4u 0 8n
+tran 50n 16.8u 0 8n
 
 * largest integrator output from power-down release on
 let released = time ge 0.1u
@@ -29,9 +30,9 @@ linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 let ones = (v(d0) + v(d1) + v(d2) + v(d3) + v(d4) + v(d5) + v(d6)) / $supply_volts
 let value = (2 * floor(ones + 0.5) - 7) / 7
 
-* windows start 4 cycles after each ramp: samples 40 to 167 and 196 to 323
-let high = mean(value[40,167])
-let low = mean(value[196,323])
+* windows start 4 cycles after each ramp: samples 48 to 175 and 204 to 331
+let high = mean(value[48,175])
+let low = mean(value[204,331])
 let error = 100 * max(abs(high - 0.5), abs(low + 0.5))
 echo "average at +50% FS: $&high, at -50% FS: $&low (fraction of FS)"
 echo "error_pct = $&error"

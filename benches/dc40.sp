@@ -2,14 +2,15 @@ okaloop dc40: 128-cycle DC averages at +-50% of full scale and integrator swing,
 .param period=25n halfmode=0 trim=6 release_time=0.1u
 .include $ROOT/benches/modulator.inc
 
-* zero input from release, ramp to +50% FS over 16 cycles, settle 4, average 128,
+* zero input until the integrators are free (1.09 us at the latest, ss), ramp to +50% FS over
+* 16 cycles, settle 4, average 128,
 * ramp to -50% FS over 24 cycles, settle 4, average 128
-Vinp input_p 0 pwl(0 0.8 0.6u 0.8 1.0u 1.0 4.3u 1.0 4.9u 0.6)
-Vinn input_n 0 pwl(0 0.8 0.6u 0.8 1.0u 0.6 4.3u 0.6 4.9u 1.0)
+Vinp input_p 0 pwl(0 0.8 1.2u 0.8 1.6u 1.0 4.9u 1.0 5.5u 0.6)
+Vinn input_n 0 pwl(0 0.8 1.2u 0.8 1.6u 0.6 4.9u 0.6 5.5u 1.0)
 
 .control
 set num_threads=1
-tran 25n 8.2u 0 4n
+tran 25n 8.8u 0 4n
 
 * largest integrator output from power-down release on
 let released = time ge 0.1u
@@ -29,9 +30,9 @@ linearize v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 let ones = (v(d0) + v(d1) + v(d2) + v(d3) + v(d4) + v(d5) + v(d6)) / $supply_volts
 let value = (2 * floor(ones + 0.5) - 7) / 7
 
-* windows start 4 cycles after each ramp: samples 44 to 171 and 200 to 327
-let high = mean(value[44,171])
-let low = mean(value[200,327])
+* windows start 4 cycles after each ramp: samples 68 to 195 and 224 to 351
+let high = mean(value[68,195])
+let low = mean(value[224,351])
 let error = 100 * max(abs(high - 0.5), abs(low + 0.5))
 echo "average at +50% FS: $&high, at -50% FS: $&low (fraction of FS)"
 echo "error_pct = $&error"

@@ -4,6 +4,7 @@ okaloop loop stability: each integrator loop and each common-mode loop, both mod
 .include $ROOT/spice/opamp.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/quantizer.spice
 .include $ROOT/benches/trim.inc
 
 * Every loop is broken at the ports that the blocks bring out for it: an integrator's drivep and
@@ -51,7 +52,7 @@ XLd2a dac2a pa2a na2a pb2a nb2a pc2a nc2a half half_b pd pd_b vdd 0 dac_bias
 XLd1b dac1b pa1b na1b pb1b nb1b pc1b nc1b half half_b pd pd_b vdd 0 dac_bias
 XLd2b dac2b pa2b na2b pb2b nb2b pc2b nc2b half half_b pd pd_b vdd 0 dac_bias
 
-* estimated DAC output and quantizer input capacitance
+* estimated DAC output capacitance
 Cdac1a_p vg1a_p 0 0.1p
 Cdac1a_n vg1a_n 0 0.1p
 Cdac2a_p vg2a_p 0 0.1p
@@ -60,10 +61,11 @@ Cdac1b_p vg1b_p 0 0.1p
 Cdac1b_n vg1b_n 0 0.1p
 Cdac2b_p vg2b_p 0 0.1p
 Cdac2b_n vg2b_n 0 0.1p
-Cquant_ap x2a_p 0 0.15p
-Cquant_an x2a_n 0 0.15p
-Cquant_bp l2p 0 0.15p
-Cquant_bn l2n 0 0.15p
+* the quantizer as op-amp 2's load, latches in reset: its averaging resistors halve with the mode
+Xquant_a x2a_p x2a_n vrefp vrefn 0 qa0 qa1 qa2 qa3 qa4 qa5 qa6 quant_a half half_b pd pd_b vdd 0 quantizer
+Xquant_b l2p l2n vrefp vrefn 0 qb0 qb1 qb2 qb3 qb4 qb5 qb6 quant_b half half_b pd pd_b vdd 0 quantizer
+Iquant_a vdd quant_a 10u
+Iquant_b vdd quant_b 10u
 
 * probes: series voltage sources from load to driver, current injected at the driver
 Vdp1 l1p x1p dc 0 ac 0

@@ -64,9 +64,8 @@ tran 2n 14u
 
 let tramp = 10u
 let trelease = 10u
-* time the bias gets after ready; the start sequence frees the integrators 0.1 us after it at
-* 40 MHz, but the outputs settle up to 0.125 us after ready at 85 C, so the check holds 0.25 us
-let ready_wait = 0.25u
+* time the bias gets after ready: the start sequence frees the integrators 0.1 us after it at 40 MHz
+let ready_wait = 0.1u
 meas tran supply avg v(vdd) from=13.5u to=14u
 let failed = 0
 

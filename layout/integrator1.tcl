@@ -167,14 +167,20 @@ obstacle "" [expr {$x0 - 300}] [expr {$y - 300}] [expr {$width + 300}] [expr {$c
 # channels start 2 um up: a via pad must stay 1.34 um from an unrelated MIM.
 set y [channel 320 400]
 
-# Resistors: R_in branches in common centroid between two dummies, then the
-# gm3 degeneration and the common-mode sense resistors
+# Resistors: the stand-ins for the opened R_in branches, the R_in branches in
+# common centroid between two dummies, then the gm3 degeneration and the
+# common-mode sense resistors
 # Snakes of two or twelve segments. A 0.35 um bend reads about 4 um short, so
 # the degeneration segments are 16.015 um for 28 um in all.
 set rin [res_cell sky130_fd_pr__res_high_po_1p41 84.5 2]
+# stand-in for the opened branch's end: half of R_in less 2.4 um, ends joined
+set spare [res_cell sky130_fd_pr__res_high_po_1p41 40.9 2]
 set rdeg [res_cell sky130_fd_pr__res_high_po_0p35 16.015 2]
 set rsense [res_cell sky130_fd_pr__res_high_po_0p35 90 12]
+set rcommon [res_cell sky130_fd_pr__res_high_po_0p35 90 4]
 set items [list \
+    [list $spare xrinp_xrs {a spare_p b spare_p body vss}] \
+    [list $spare xrinn_xrs {a spare_n b spare_n body vss}] \
     [list $rin rin_dummy0 {a vss b vss body vss}] \
     [list $rin xrinp_xr1 {a inp b xrinp_branch1 body vss}] \
     [list $rin xrinn_xr1 {a inn b xrinn_branch1 body vss}] \
@@ -185,6 +191,7 @@ set items [list \
     [list $rdeg xop_xb_xrdeg {a xop_xb_source_p b xop_xb_source_n body vss}] \
     [list $rsense xop_xcmfb_xrsp {a outp b xop_xcmfb_sense body vss}] \
     [list $rsense xop_xcmfb_xrsn {a outn b xop_xcmfb_sense body vss}] \
+    [list $rcommon xop_xcmfb_xrdeg {a xop_xcmfb_ctaila b xop_xcmfb_ctailb body vss}] \
 ]
 set right [row $items $x0 $y $gap]
 set width [expr {max($width, $right)}]
@@ -195,9 +202,10 @@ set items {}
 foreach side {p n} {
     lappend items [nmos xrin${side}_xn1 4 0.15 xrin${side}_branch1 vdd vg$side nfet_01v8_lvt]
     lappend items [nmos xrin${side}_xn2 4 0.15 xrin${side}_branch2 half_b vg$side nfet_01v8_lvt]
+    lappend items [nmos xrin${side}_xn3 4 0.15 spare_$side half vg$side nfet_01v8_lvt]
 }
-lappend items [nmos xnhp 2 0.15 outn hold vgp nfet_01v8_lvt]
-lappend items [nmos xnhn 2 0.15 outp hold vgn nfet_01v8_lvt]
+lappend items [nmos xnho 2 0.15 outp hold outn nfet_01v8_lvt]
+lappend items [nmos xnhv 2 0.15 vgp hold vgn nfet_01v8_lvt]
 foreach side {p n} plate {outn outp} {
     foreach bit {0 1 2 3} w {1 2 4 8} {
         lappend items [nmos xc1${side}_xn$bit $w 0.15 xc1${side}_switched$bit trim$bit $plate nfet_01v8_lvt]
@@ -211,9 +219,10 @@ set items {}
 foreach side {p n} {
     lappend items [pmos xrin${side}_xp1 8 0.35 xrin${side}_branch1 vss vg$side pfet_01v8_lvt]
     lappend items [pmos xrin${side}_xp2 8 0.35 xrin${side}_branch2 half vg$side pfet_01v8_lvt]
+    lappend items [pmos xrin${side}_xp3 8 0.35 spare_$side half_b vg$side pfet_01v8_lvt]
 }
-lappend items [pmos xphp 4 0.35 outn hold_b vgp pfet_01v8_lvt]
-lappend items [pmos xphn 4 0.35 outp hold_b vgn pfet_01v8_lvt]
+lappend items [pmos xpho 4 0.35 outp hold_b outn pfet_01v8_lvt]
+lappend items [pmos xphv 4 0.35 vgp hold_b vgn pfet_01v8_lvt]
 foreach side {p n} plate {outn outp} {
     foreach bit {0 1 2 3} w {2 4 8 16} {
         lappend items [pmos xc1${side}_xp$bit $w 0.35 xc1${side}_switched$bit trim${bit}_b $plate pfet_01v8_lvt]
@@ -225,8 +234,8 @@ set width [expr {max($width, $right)}]
 set y [channel]
 
 # Op-amp rows: the cell enables (kit cells between taps) and the common-mode
-# amplifier at the outer end, then cell A, the power-down pulls on the axis
-# and cell B mirrored about it
+# amplifier at the outer end, then cell A, the power-down pulls and the
+# mode stand-ins on the axis and cell B mirrored about it
 set tap sky130_fd_sc_hd__tapvpwrvgnd_1
 set cellx [expr {$x0 + [um 3]}]
 load $top
@@ -278,23 +287,30 @@ set cmfb_items [list \
     [nmos xop_xcmfb_xnc 5 0.5 xop_cmfb xop_cmfb vss] \
     [nmos xop_xcmfb_xmbias 4 1 ibias ibias vss] \
     [nmos xop_xcmfb_xmboff 1 0.15 ibias pd vss] \
-    [nmos xop_xcmfb_xmt 0.42 4 xop_xcmfb_ctail ibias vss] \
-    [nmos xop_xcmfb_xma 4 1 xop_xcmfb_senseload xop_xcmfb_sense xop_xcmfb_ctail nfet_01v8_lvt] \
-    [nmos xop_xcmfb_xmb 4 1 xop_xcmfb_refload vcm xop_xcmfb_ctail nfet_01v8_lvt]]
+    [nmos xop_xcmfb_xmta 1 4 xop_xcmfb_ctaila ibias vss] \
+    [nmos xop_xcmfb_xmtb 1 4 xop_xcmfb_ctailb ibias vss] \
+    [nmos xop_xcmfb_xma 4 1 xop_xcmfb_senseload xop_xcmfb_sense xop_xcmfb_ctaila nfet_01v8_lvt] \
+    [nmos xop_xcmfb_xmb 4 1 xop_xcmfb_refload vcm xop_xcmfb_ctailb nfet_01v8_lvt]]
 set left_n [concat $cmfb_items [cell_nmos xop_xa vgp vgn drivep driven pd_b pd]]
-set middle_n [list [nmos xop_xnsp 0.5 0.15 xop_second_p pd vss] [nmos xop_xnsn 0.5 0.15 xop_second_n pd vss]]
+set middle_n [list [nmos xop_xkip 3 0.8 half_b vgp half_b nfet_01v8_lvt] \
+    [nmos xop_xnsp 0.5 0.15 xop_second_p pd vss] [nmos xop_xnsn 0.5 0.15 xop_second_n pd vss] \
+    [nmos xop_xkin 3 0.8 half_b vgn half_b nfet_01v8_lvt]]
 set right_n [lreverse [cell_nmos xop_xb vgp vgn drivep driven xop_second_on xop_second_on_b]]
 set cmfb_p [list \
     [pmos xop_xcmfb_xpc 4 0.5 xop_cmfb xop_xcmfb_refload vdd pfet_01v8_lvt] \
-    [pmos xop_xcmfb_xpoff 0.42 0.15 xop_xcmfb_refload pd_b vdd] \
+    [pmos xop_xcmfb_xpoff 0.42 0.15 xop_xcmfb_refload pd_b xop_xcmfb_senseload] \
     [pmos xop_xcmfb_xpb 4 2 xop_xcmfb_refload xop_xcmfb_senseload vdd pfet_01v8_lvt] \
     [pmos xop_xcmfb_xpa 4 2 xop_xcmfb_senseload xop_xcmfb_senseload vdd pfet_01v8_lvt]]
 set left_p [concat $cmfb_p [cell_pmos xop_xa drivep driven pd]]
 set middle_p [list \
+    [pmos xop_xkfp 9.6 1 half xop_first_p half pfet_01v8_lvt] \
+    [pmos xop_xkdp 2.4 0.8 half xop_ffd_p half pfet_01v8_lvt] \
     [pmos xop_xpfp 0.5 0.15 xop_first_p pd_b vdd] \
     [pmos xop_xpdp 0.5 0.15 xop_ffd_p pd_b vdd] \
     [pmos xop_xpdn 0.5 0.15 xop_ffd_n pd_b vdd] \
-    [pmos xop_xpfn 0.5 0.15 xop_first_n pd_b vdd]]
+    [pmos xop_xpfn 0.5 0.15 xop_first_n pd_b vdd] \
+    [pmos xop_xkdn 2.4 0.8 half xop_ffd_n half pfet_01v8_lvt] \
+    [pmos xop_xkfn 9.6 1 half xop_first_n half pfet_01v8_lvt]]
 set right_p [lreverse [cell_pmos xop_xb drivep driven xop_second_on_b]]
 set axis [expr {max($cellx + [um 3] + [items_width $left_n $gap] + [items_width $middle_n $gap] / 2, \
     $x0 + [items_width $left_p $gap] + [items_width $middle_p $gap] / 2)}]

@@ -386,6 +386,10 @@ proc spine_clear {net x low high spines} {
         if {[lsearch -exact $quiet $net] >= 0 && [lsearch -exact $quiet $owner] >= 0} {
             set apart 800
         }
+        # an opened R_in branch carries the input in the 20 MHz mode
+        if {[regexp {^(vg[pn]|.*branch2|spare_[pn])$} $net] && [regexp {^(vg[pn]|.*branch2|spare_[pn])$} $owner]} {
+            set apart 800
+        }
         if {abs($sx - $x) < $apart && $slow - 300 < $high && $low < $shigh + 300} {
             return 0
         }

@@ -4,23 +4,25 @@
 * tail, a copy of the core diode, 10 uA
 XNT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, common mode at vrefp; four times the first cut's area for its offset, and no
-* larger, since its gate capacitance on ref_node makes the loop's second pole
-XNA mirror inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNB out inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, common mode at vrefp; 48 um2 each for the offset against the 0.6 V reference,
+* deep in weak inversion so its gm outweighs the loads'. Its gate capacitance on the 40 kOhm
+* ref_node is the loop's second pole, so the tail stays at 10 uA to keep the crossover at 1.4 to 3 MHz.
+XNA mirror inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNB out inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* load at the pass device's current density (5 uA against 15 uA), so the output rests where the
-* mirror node does and there is no systematic offset
-XPA mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long loads in strong inversion: their gm is a quarter of the pair's, which keeps the low-Vt
+* devices' Vt mismatch out of the offset; at the pass device's current density (5 uA against
+* 15 uA), so the output rests where the mirror node does and there is no systematic offset
+XPA mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4.8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4.8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * balance detector: high once the inp side carries a quarter of the tail, which puts inp within
 * about 40 mV of inn, so the loop regulates; a half-size copy keeps the mirror pole where it was
-XPQ balanced mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPQ balanced mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * an eighth of the core current, half of what the copy gives at balance
 XNQ balanced nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* compensation: 2 pF beside the copies' 14 pF of gate on the dominant node, the reference gates
+* compensation: 2 pF beside the copies' gates on the dominant node, the reference gates
 XC1 out vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * power-down: output and mirror gates to vdd

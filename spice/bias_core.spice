@@ -35,11 +35,14 @@ XPO2 ibias_op2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as
 XPO3 ibias_quant pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference current, pass device and two copies
-* 640 um2 each for the copies' matching; their gates are the V-to-I loop's compensation too
-XPR0 ref_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XPR1 dac1_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* long devices in strong inversion for the copies' matching: only Vt differs between devices, so the
+* copy error goes as gm/Id (about 4.5 at tt) over the root of the area. L = 20 is the kit's longest;
+* W/L = 2.5 leaves the gates at 0.54 V at ss, -40 C, where the amplifier's output still has room.
+* Their gates are the V-to-I loop's compensation too.
+XPR0 ref_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XPR1 dac1_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * DAC2's copy scaled to set its unit current
-XPR2 dac2_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={80*dac2_scale} l=8 nf=1 ad={23.2*dac2_scale} as={23.2*dac2_scale} pd={160*dac2_scale+0.58} ps={160*dac2_scale+0.58}
+XPR2 dac2_main ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={50*dac2_scale} l=20 nf=1 ad={14.5*dac2_scale} as={14.5*dac2_scale} pd={100*dac2_scale+0.58} ps={100*dac2_scale+0.58}
 * cascodes on vrefn hold the three drains equal; the pass cascode may enter triode at ff, where the drains still agree
 XPC0 ref_node vrefn ref_main vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC1 iref_dac1 vrefn dac1_main vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -53,10 +56,11 @@ XRV2 vcm vrefn vss sky130_fd_pr__res_high_po_0p69 l=100
 * term holds ready low in a supply ramp until the supply lets ref_node reach vrefp, because the
 * core fraction is still small there and the copy alone would trip early.
 * quarter of the pass device, 3.75 uA
-XPD1 detect ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* an eighth of the core current, 1.25 uA: trips at a third of the reference, so the kick stops
-* early enough not to overshoot where the core runs hot against the reference (85 C)
-XND1 detect nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD1 detect ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* a twelfth of the core current, 0.83 uA: trips at about a fifth of the reference. While the gate line
+* slews, the long copies' drains supply part of their channel charge and their current lags the gate;
+* tripping at a third let the kick carry the gate past its final value at 85 C, where the core runs hot.
+XND1 detect nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2 detect pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum-size pull-downs and inverters; the balance node would float in power-down
 XNB2 balanced pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -70,10 +74,10 @@ XPI4 ready balanced_b ready_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1
 XNI3 ready detect_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI4 ready balanced_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up of the reference: until the copy detector trips, 20 uA from the core pulls the 16 pF gate line down
-* beside the amplifier's 10 uA, which alone would take about 1 us to slew it
+* start-up of the reference: until the copy detector trips, 40 uA from the core pulls the 20 pF gate line down
+* beside the amplifier's 10 uA, which alone would take about 2 us to slew it
 XNK1 ref_gate detect_b kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNK2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNK2 kick nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down: core gates to their off rails, start-up held off
 XPP1 pbias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,105 +1,64 @@
-* Flash comparator: two input pairs per side of the reference, preamp, isolated latch, SR latch
-.subckt comparator inp inn refp refn clk q ibias half half_b pd pd_b vdd vss
+* Flash comparator: resistive averaging of input and reference, StrongARM latch, SR latch
+.subckt comparator inp inn refp refn clk q half_b pd vdd vss
 
-* local bias, 5 uA in
-* diode, long for mirror accuracy
-XB1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* second diode half, doubles the diode in the 20 MHz mode so every tail halves
-XB2 ibias ibias halfsource vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* switch, a few mV at 2.5 uA
-XB3 halfsource half vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* holds the idle half at zero gate-source voltage
-XB8 halfsource half_b ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* power-down pull-down
-XB4 ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 5 uA into the PMOS diode
-XB5 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS diode, LVT for headroom at ss -40 C
-XB6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* power-down pull-up
-XB7 pbias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* averaging: sump = (inp + refn)/2 against sumn = (inn + refp)/2, both near 0.8 V at every
+* threshold, so the latch sees one common mode. Each arm is two gated 160 kOhm branches, one
+* opened in the 20 MHz mode: the load on x2 (23 kOhm a side for seven comparators at
+* 40 MHz) halves with the op-amp's conductances, as the loop filter's mode match needs.
+* branch always on
+XRPI1 inp onpi vss sky130_fd_pr__res_high_po_0p35 l=160
+* low Vt, on at 0.8 V at ss, 1.62 V, -40 C; both branches carry one, so the ratio is exactly two
+XSPI1 onpi vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* branch opened in the 20 MHz mode
+XRPI2 inp offpi vss sky130_fd_pr__res_high_po_0p35 l=160
+* matched to XSPI1
+XSPI2 offpi half_b sump vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRPI1
+XRPR1 refn onpr vss sky130_fd_pr__res_high_po_0p35 l=160
+XSPR1 onpr vdd sump vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRPI2
+XRPR2 refn offpr vss sky130_fd_pr__res_high_po_0p35 l=160
+XSPR2 offpr half_b sump vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRPI1
+XRNI1 inn onni vss sky130_fd_pr__res_high_po_0p35 l=160
+XSNI1 onni vdd sumn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRPI2
+XRNI2 inn offni vss sky130_fd_pr__res_high_po_0p35 l=160
+XSNI2 offni half_b sumn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRPI1
+XRNR1 refp onnr vss sky130_fd_pr__res_high_po_0p35 l=160
+XSNR1 onnr vdd sumn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRPI2
+XRNR2 refp offnr vss sky130_fd_pr__res_high_po_0p35 l=160
+XSNR2 offnr half_b sumn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* NMOS pairs, for references and inputs from 0.8 to 1.1 V
-* 8 uA, wide for 0.15 V headroom at ss -40 C
-XTNA tailna ibias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-* LVT for 0.8 V common mode at ss -40 C; 2 um2 for offset
-XNA1 on inp tailna vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* matched to XNA1
-XNA2 op refp tailna vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 uA
-XTNB tailnb ibias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-* as XNA1
-XNB1 on refn tailnb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* matched to XNB1
-XNB2 op inn tailnb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* PMOS pairs, for references and inputs from 0.5 to 0.8 V
-* 8 uA, LVT for headroom at ss -40 C
-XTPA tailpa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-* LVT for 0.8 V common mode at ss -40 C; 2.4 um2 for offset
-XPA1 foldp inp tailpa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* matched to XPA1
-XPA2 foldn refp tailpa vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 uA
-XTPB tailpb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-* as XPA1
-XPB1 foldp refn tailpb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* matched to XPB1
-XPB2 foldn inn tailpb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* PMOS pair currents folded onto the preamp outputs
-* diode, low gm keeps its mismatch small at the input
-XFD1 foldp foldp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1:1 mirror
-XFM1 op foldp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* matched to XFD1
-XFD2 foldn foldn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* matched to XFM1
-XFM2 on foldn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* power-down pull-down
-XFP1 foldp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* power-down pull-down
-XFP2 foldn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* preamp load, diodes and cross-coupled pair
-* diode, LVT keeps the outputs near 0.8 V at ss -40 C
-XLD1 op op vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matched to XLD1
-XLD2 on on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.6 of the diode: gain without hysteresis
-XLC1 op on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* matched to XLC1
-XLC2 on op vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* power-down pull-up
-XLP1 op pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* power-down pull-up
-XLP2 on pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* clocked latch, driven only at its gates so its kickback reaches the preamp through Cgd
+* StrongARM latch, evaluates while clk is high and resets every node while it is low,
+* so no decision carries into the next one
 * tail switch
-XKT latchtail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* LVT for 0.8 V preamp outputs at ss -40 C
-XKI1 stackp op latchtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matched to XKI1
-XKI2 stackn on latchtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* LVT for 0.8 V inputs at ss -40 C; 2 um2 for offset
+XIP stackp sump tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matched to XIP
+XIN stackn sumn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * regeneration
-XKN1 latchp latchn stackp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* matched to XKN1
-XKN2 latchn latchp stackn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNP latchp latchn stackp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* matched to XNP
+XNN latchn latchp stackn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * regeneration
-XKP1 latchp latchn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* matched to XKP1
-XKP2 latchn latchp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPP latchp latchn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* matched to XPP
+XPN latchn latchp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reset
-XKR1 latchp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRLP latchp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * reset
-XKR2 latchn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRLN latchn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * reset
-XKR3 stackp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRSP stackp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * reset
-XKR4 stackn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRSN stackn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* equal inverter loads on both latch outputs
+* equal inverter loads on both latch outputs; an SR latch gate on a latch node would load it
+* by the held state, which biases the next decision toward that state
 * minimum inverter
 XIS1 set latchp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * minimum inverter
@@ -132,8 +91,8 @@ XQBP1 qbs set vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.43
 XQBP2 qb q qbs vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * estimated wire loads
-Cwireop op vss 2f
-Cwireon on vss 2f
+Cwiresp sump vss 2f
+Cwiresn sumn vss 2f
 Cwirelp latchp vss 1f
 Cwireln latchn vss 1f
 Cwireq q vss 2f

@@ -85,12 +85,12 @@ XNK5 pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=
 XNK6 pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK7 pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK8 pcasc iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPK pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPK pcasc pcasc pkswitch vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos cascode gate from the pmos one, not through the cascoded mirrors, so there is no zero-current state
 XPQ ncasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * narrow diode, about 0.25 V of drain voltage under the sinks
-XNQ ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNQ ncasc ncasc nqswitch vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * half a lines through gates held on, so both halves see the same path
 * low Vt on both sides: a standard NMOS pass gate let DAC1's current take 1.4 us to settle at ss -40 C
@@ -108,15 +108,22 @@ XUPB pbias_b half pdiode vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.12
 XNH nbias_b half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH pbias_b half_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* power-down: every line to its off rail; the pmos lines carry 4 pF of gates
+* power-down: every mirror line to its off rail; the pmos lines carry 4 pF of gates
 XNP1 iref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPP1 pdiode pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNP2 nbias_a pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPP2 pbias_a pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNP3 nbias_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPP3 pbias_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPP4 pcasc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP4 ncasc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down: both cascode gates to their on rail, with their diodes switched off, so the
+* reference diodes conduct as plain diodes from the first current and the sinks and sources rise
+* together; with the cascodes off at release the sink gate overshot by 0.28 V at ss, -40 C
+XNP4 pcasc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPP4 ncasc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode switches, a few mV at the diode currents
+XSPK pkswitch pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNQ nqswitch pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Cw1 iref vss 5f

@@ -24,15 +24,17 @@ XCzn2 zeron vgn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Xc2p outn zerop trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss capacitor_bank
 Xc2n outp zeron trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss capacitor_bank
 
-* hold switches across C2
+* hold: outputs shorted together and virtual grounds shorted together, which empties C2
+* differentially. Shorts across C2 tied the output common mode to the input pair's, and at
+* ss, -40 C that loop latched with the input pair starved.
 * wide enough to empty C2 within 10 ns
-XNHP outn hold zerop vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNHO outp hold outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * twice the NMOS width
-XPHP outn hold_b zerop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* matched to XNHP
-XNHN outp hold zeron vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matched to XPHP
-XPHN outp hold_b zeron vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPHO outp hold_b outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* as XNHO
+XNHV vgp hold vgn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XPHO
+XPHV vgp hold_b vgn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 Cwire1 vgp vss 5f

@@ -10,14 +10,18 @@ Xtrim1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__inv_1
 Xtrim2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__inv_1
 Xtrim3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__inv_1
 
-* start sequence on falling clock edges: ready frees the registers first, and three edges later the
-* integrators. While C2 is shorted, DAC2's current through Rz alone closes a loop around the quantizer
-* that settles to codes 3 and 4 in two or three cycles, so the integrators never start from the
-* registers' reset code of zero.
+* start sequence on falling clock edges: ready frees the registers first, and 9 to 13 clock periods
+* later the integrators, once the DAC references have settled. While held, each integrator's outputs
+* and virtual grounds are shorted pairwise, so x2 is zero and the registers hold code 3 or 4.
 Xstart1 clk ready pd_b vss vss vdd vdd run_registers sky130_fd_sc_hd__dfrtn_1
-Xstart2 clk run_registers pd_b vss vss vdd vdd start2 sky130_fd_sc_hd__dfrtn_1
-Xstart3 clk start2 pd_b vss vss vdd vdd start3 sky130_fd_sc_hd__dfrtn_1
-Xstart4 clk start3 pd_b vss vss vdd vdd hold_b sky130_fd_sc_hd__dfrtn_1
+* divide by four for the wait; both stages stop once the integrators run
+Xdivide1_next divide1 hold_b vss vss vdd vdd divide1_d sky130_fd_sc_hd__nor2_1
+Xdivide1 clk divide1_d pd_b vss vss vdd vdd divide1 sky130_fd_sc_hd__dfrtn_1
+Xdivide2_next divide2 hold_b vss vss vdd vdd divide2_d sky130_fd_sc_hd__nor2_1
+Xdivide2 divide1 divide2_d pd_b vss vss vdd vdd divide2 sky130_fd_sc_hd__dfrtn_1
+Xstart2 divide2 run_registers pd_b vss vss vdd vdd start2 sky130_fd_sc_hd__dfrtn_1
+Xstart3 divide2 start2 pd_b vss vss vdd vdd start3 sky130_fd_sc_hd__dfrtn_1
+Xstart4 divide2 start3 pd_b vss vss vdd vdd hold_b sky130_fd_sc_hd__dfrtn_1
 Xhold hold_b vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
 
 Xbias vrefp vrefn vcm ibias_op1 ibias_op2 ibias_quant iref_dac1 iref_dac2 ready ref_gate ref_gate pd pd_b vdd vss bias

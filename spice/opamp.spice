@@ -18,4 +18,18 @@ XPDP ffd_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 XPDN ffd_n pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNSP second_p pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNSN second_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Stand-ins for the cut cell's gate capacitance. The cut cell's devices lose their channel with their
+* current, so without these each joined node would carry less capacitance in the 20 MHz mode than in
+* the 40 MHz mode. Source and drain on a mode line make a capacitor whose channel exists in that mode
+* only; each is sized to the cut devices' loss (operating-point capacitances, tt and ss 85 C).
+* M3, M4 and M6 lose 48 to 50 fF on each first-stage output
+XKFP half first_p half vdd sky130_fd_pr__pfet_01v8_lvt w={9.6*scale} l=1 nf=1 ad={0.29*9.6*scale} as={0.29*9.6*scale} pd={2*(9.6*scale+0.29)} ps={2*(9.6*scale+0.29)}
+XKFN half first_n half vdd sky130_fd_pr__pfet_01v8_lvt w={9.6*scale} l=1 nf=1 ad={0.29*9.6*scale} as={0.29*9.6*scale} pd={2*(9.6*scale+0.29)} ps={2*(9.6*scale+0.29)}
+* M11 and M12 lose 6.3 fF on each feedforward mirror gate
+XKDP half ffd_p half vdd sky130_fd_pr__pfet_01v8_lvt w={2.4*scale} l=0.8 nf=1 ad={0.29*2.4*scale} as={0.29*2.4*scale} pd={2*(2.4*scale+0.29)} ps={2*(2.4*scale+0.29)}
+XKDN half ffd_n half vdd sky130_fd_pr__pfet_01v8_lvt w={2.4*scale} l=0.8 nf=1 ad={0.29*2.4*scale} as={0.29*2.4*scale} pd={2*(2.4*scale+0.29)} ps={2*(2.4*scale+0.29)}
+* M1 and M9 lose 13 to 14 fF on each input; the second-stage gates' 2.5 fF is left
+XKIP half_b inp half_b vss sky130_fd_pr__nfet_01v8_lvt w={3*scale} l=0.8 nf=1 ad={0.29*3*scale} as={0.29*3*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}
+XKIN half_b inn half_b vss sky130_fd_pr__nfet_01v8_lvt w={3*scale} l=0.8 nf=1 ad={0.29*3*scale} as={0.29*3*scale} pd={2*(3*scale+0.29)} ps={2*(3*scale+0.29)}
 .ends opamp

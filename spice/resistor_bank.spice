@@ -14,7 +14,17 @@ XR2 far branch2 vss sky130_fd_pr__res_high_po_1p41 l={length}
 XN2 branch2 half_b vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 branch2 half vg vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* stand-in for the opened branch: in the 40 MHz mode the virtual ground carries branch2's end
+* (gate channel, drain, R2's end capacitance), in the 20 MHz mode this gate's, so it stays the same
+* matched to XN2, on in the 20 MHz mode only
+XN3 spare half vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matched to XP2, on in the 20 MHz mode only
+XP3 spare half_b vg vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ends joined, no current: half the length less 2.4 um gives R2's end capacitance within 1%
+XRS spare spare vss sky130_fd_pr__res_high_po_1p41 l={length/2-2.4}
+
 * estimated wire loads
 Cwire1 branch1 vss 2f
 Cwire2 branch2 vss 2f
+Cwire3 spare vss 2f
 .ends resistor_bank

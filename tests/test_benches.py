@@ -48,7 +48,7 @@ def period_of(bench):
 
 
 # the switch lies between the two averaging windows
-@pytest.mark.parametrize("bench, switch", [("dc40", "4.6u"), ("dc20", "9.0u")])
+@pytest.mark.parametrize("bench, switch", [("dc40", "5.2u"), ("dc20", "9.4u")])
 def test_dc_error_is_zero_at_exact_levels(tmp_path, bench, switch):
     # codes 6,5,5,5 average +0.5 FS; codes 1,2,2,2 average -0.5 FS
     every_fourth = EVERY_FOURTH.format(period=period_of(bench))
@@ -78,7 +78,7 @@ def test_transfer_error_takes_the_worst_of_five(tmp_path, bench):
 
 # level boundaries between the averaging windows of each transfer bench
 BOUNDARIES = {"xfer40": ["4.7u", "8.4u", "12.1u", "15.8u"],
-              "xfer20": ["8.7u", "16.1u", "23.5u", "30.9u"]}
+              "xfer20": ["9.1u", "16.5u", "23.9u", "31.3u"]}
 LEVELS = [-0.7, -0.35, 0.0, 0.35, 0.7]
 
 

@@ -95,12 +95,28 @@ so op-amp 2 now has compensation 3.0 (pm bench, ff, both temperatures).
 
 ## The drawn first integrator moved the loop-filter phase match
 
-lf_ac at tt, 27 C reads 1.39 degrees of phase difference between the modes with the schematic first
-integrator and 3.18 degrees with the extracted one (op-amp 2 compensation 3.0; 1.17 and 2.95
-degrees with 2.0). The extraction adds 60 and 45 fF on the second-stage and feedforward nodes of
-op-amp 1 and lowers its margin from 77 to 68 degrees, and the extra excess phase does not scale
-exactly with the mode, since op-amp 1's crossover ratio between modes is 1.87, not 2. It stays on
-the pending list with its figures.
+lf_ac at tt, 27 C read 1.39 degrees of phase difference between the modes with the schematic first
+integrator and 3.18 degrees with the extracted one, and 4.00 degrees at ss, 85 C (2.49 of them from
+the first integrator, 1.51 from the second), against 3. The error peaked at fs/2 on the input path.
+Scratch runs with an ideal op-amp 1, then with ideal capacitors added in the 20 MHz mode only, found
+two causes. The cut op-amp cell keeps its gates on the joined nodes, but with floating sources its
+devices fall into weak inversion and lose most of their gate capacitance (43 to 54 fF on each
+first-stage output, 13 to 14 fF on each input), so the 20 MHz mode ran relatively fast and op-amp 1's
+crossover ratio was 1.87, not 2. The opened second branch of each resistor bank took about 45 fF off
+the virtual ground in the 20 MHz mode and coupled the input into it. Op-amp 1's extracted wiring only
+made the excess phase larger.
+
+Attempts, lf_ac phase and gain with the first integrator extracted: (1) MOS stand-in capacitors on
+the first-stage outputs, feedforward mirror gates and inputs whose channel exists only in the 20 MHz
+mode, and a stand-in branch in each resistor bank that switches in when the real branch opens:
+0.66 degrees at ss, 85 C; (2) the stand-in resistors moved to the start of the resistor row and
+supply and mode lines placed beside the virtual-ground tracks: 0.82 to 1.06 degrees at the six
+corners, but the wake-up at tt, 85 C went from 1.40 to 5.15 us, because the virtual-ground wiring
+to vss became unbalanced (130 against 80 fF) and the zero-input pattern slipped; (3) the track order
+restored, the stand-in spines kept 8 um from the virtual grounds: 0.98 to 1.25 degrees at tt, ss and
+ff at -40 and 85 C, gain 0.11 to 0.25 dB, pm rows met, wake-up at 85 C 1.30 to 1.65 us. The stand-ins
+are in the op-amp and resistor-bank files and drawn in the layout. The largest term left, 0.7 to 0.9
+degrees at fs/2, is the coupling inside the switch cells' own source and drain risers.
 
 ## Bias V-to-I loop unstable at ss, -40 C (fixed)
 
@@ -154,12 +170,26 @@ which is why they were halved and the sense bypass caps removed.
 
 ## Comparator bench at the real common mode
 
-Driven at op-amp 2's own output common mode and 30 mV either side of it, as the review asked, the
-crossed input pairs move the outer thresholds by about 0.7 mV per mV of common mode: at tt,
-comparators 0 and 6 sit 21 and 23 mV off with the common mode 30 mV low. Equal gm of the two pairs at
-0.5 and 1.1 V, or a floating resistor string between x2p and x2n, would remove it; neither is built. The
-bench also found four cases at tt where q was still low at 3 mV over the bracketed threshold, so a
-decision can depend on the previous one. Both stay on the pending list.
+Driven at op-amp 2's own output common mode and 30 mV either side of it, the crossed input pairs of
+the first cut moved the outer thresholds by about 0.7 mV per mV of common mode (comparators 0 and 6
+sat 21 and 23 mV off at tt with the common mode 30 mV low), and the bench found decisions still low
+at 3 mV over the bracketed threshold, so it printed no figure. The unclean case that could be
+reproduced (comparator 2, 20 MHz mode, tt) was numerical: it went away with reltol 1e-4, which the
+comparator bench now sets, tightening its tolerance. The quantizer was rebuilt: each comparator forms
+(x2p + refn)/2 and (x2n + refp)/2 through four equal resistor arms, so both nodes sit near 0.8 V at
+every threshold and one NMOS pair serves all seven; the thresholds are resistor ratios and do not
+move with x2's common mode. A StrongARM latch with no static bias drives the SR latch. Attempts:
+(1) the SR latch's NAND gates on the latch nodes, ladder correction of the wrong sign: offsets -7 to
++11 mV and unclean decisions, since the held state loaded the latch; (2) the SR latch behind
+inverters and the ladder fixed: clean, 5 to 7 mV, 1.04 to 2.07 ns at tt, ss and ff, but fixed
+80 kOhm arms broke the mode scaling and lf_ac read 0.50 to 0.53 dB at tt; (3) each arm made of two
+160 kOhm branches with matched low-Vt gates, one branch opened in the 20 MHz mode, so x2's load halves
+with the op-amp: offsets within 5 mV and decisions 0.90 to 1.89 ns at tt, ss and ff in both modes and
+at both common-mode shifts, each threshold approached from both sides after the opposite decision.
+The seven comparators now have 231 transistors instead of 399. On two mismatch samples the worst
+threshold read 19 mV and one outer comparator lay beyond the bench's 30 mV search (about 10 mV one
+sigma against 8 mV before); the rows are held without mismatch, and larger latch pairs or a preamp
+would bring it down.
 
 ## Bias start-up looked slow at ff, -40 C
 
@@ -183,13 +213,54 @@ missed at every corner. The schematic integrator gave a period-4 pattern. A long
 109 um, k0 from 0.70 to 0.80) brings the extracted loop to period 4 with occasional slips of one
 step (a 3.5 us trial at tt). The wake-up bench also averaged its final value over 129 samples, one
 more than intended, so even a clean pattern read 0.11% off zero; it now takes exactly 128. At 85 C the
-wake-up now settles in 1.28 to 1.55 us. At -40 C the pattern still slips by two steps or leaves codes
-3 and 4 (settle 4.45 to 5.18 us), and the row stays pending.
+wake-up now settles in 1.28 to 1.55 us. At -40 C the pattern still slipped by two steps or left codes
+3 and 4 (settle 4.45 to 5.18 us): at tt, 32-cycle windows one code step below a final value 0.22% of
+FS above zero, and at ss a period-10 pattern with codes 2 and 5. Both came from the slow common-mode
+recovery after the start (see Start transient at ss, -40 C), which drifted the loop's offset for
+microseconds: with the common-mode repairs the same bench settles at -40 C in 1.50 us at tt and
+1.70 us at ss, with the final value at zero and a period-4 pattern.
 
 ## Start transient at ss, -40 C
 
-dc40 at ss, -40 C reads 1.48 to 1.56 V of integrator swing about 0.4 us after the integrators are
-freed, before any input is applied, with Rz at 109 or 125 um and with the input ramp moved later.
-The first run at this corner, with the earlier bias block, read 0.93 V. The later ready at that corner
-(0.44 us after release, waiting for the balanced V-to-I loop) and the DAC references' last 3% step
-near 0.32 us are the suspects; it is not fixed yet.
+dc40 at ss, -40 C read 1.48 to 1.56 V of integrator swing about 0.4 us after the integrators were
+freed, before any input, against 1 V. Scratch start-up runs that saved the common-mode nodes found
+the cause. At bias start-up the op-amp outputs' common mode fell to 0.5 V, because the common-mode
+amplifier started from its power-down state and its 0.25 uA tail slewed refload at about 1 V/us.
+The hold switches across C1 and C2 tied each op-amp's input common mode to its output's, so the
+low-Vt input pair, with 0.15 V of headroom at that corner, was starved and could not pull the output
+back: the common mode stayed near 0.5 V through the hold. At release the DAC reference lines were
+still settling (the sink gate overshot by 0.28 V), and their common-mode current took the second
+virtual ground to 0.02 V, where op-amp 2 had no gain for about 0.5 us. Attempts, each a scratch
+start-up run at ss, -40 C, largest integrator output: (1) Rz of 109 or 125 um and a later input
+ramp: 1.48 to 1.56 V. (2) The DAC cascode gates held on in power-down, so both reference diodes
+conduct from the first current: overshoot 0.12 V instead of 0.28 V, 1.44 V. (3) The integrators
+freed 9 to 13 periods after ready instead of 4 (a divide-by-four from the clock that stops once they
+run): 1.30 V. (4) With (2) and (3), the hold made of two pairwise shorts (outputs together, virtual
+grounds together) instead of shorts across the capacitors, and refload parked on the mirror's diode
+side in power-down: 0.59 V, but the common mode still needed 0.5 us to recover at the slow
+amplifier's slew. (5) With (4), the common-mode amplifier's tails raised to 1.25 uA with a 330 kOhm
+resistor between their sources, which keeps its gm, and so the loop's zero, where it was: 0.25 to
+0.29 V at ss, tt and ff with zero input (start-up runs of 1.3 us), and the common mode recovers
+from the DAC references' settling within about 0.1 us, inside the hold. The DC
+benches then had to hold their input at zero until the later release (1.09 us at 40 MHz and
+1.28 us at 20 MHz at ss, -40 C, where the new bias is slowest); their ramps now start at 1.2 and
+1.4 us.
+
+## Full-scale matching at 0.63% of FS against 0.33%
+
+The short full-scale bench (30 mismatch samples at tt) read 0.63% of FS one sigma after the first
+repairs, against the project's own limit of 0.33%. Splitting the samples by device gave the V-to-I
+amplifier's offset 0.467%, the reference copy 0.457%, the DAC units 0.414% and R_ref 0.11% (on the
+draws after the resistor banks gained their stand-in branch, which reshuffled every sample; the
+unchanged design reads 0.85% on those draws). Attempts: (1) a larger amplifier pair, W24 L2 with a
+20 uA tail and W8 L4.8 loads: the offset term fell to 0.15%, but the V-to-I loop's margin fell to
+20 to 34 degrees from the pair's gate capacitance on the 40 kOhm reference node; with a 10 uA tail
+and W4 L4.8 loads it is back to 51 to 59 degrees and the term is 0.13%. (2) Reference copies of
+W50 L20 in strong inversion: the copy term fell to 0.19%, but the bias start-up at ss, -40 C grew to
+1.06 us, so the start kick was doubled to 40 uA and the detector set to a twelfth of the core
+current, since the long copies' current lags their gate while it slews (0.82 us at ss, -40 C now;
+outputs within 2% 0.05 to 0.085 us after ready). The bench reads 0.55%. (3) Long DAC cells (PMOS
+W1.5 L14, NMOS W1 L16): 0.30%, met, but the DAC unit currents then reached 1% only 1.30 us after
+release at tt, 85 C, and the wake-up at ff, 85 C went from 1.3 to 5.2 us; reverted. Settling grows
+about as the inverse square of the cells' mismatch, so the DAC bias lines would need a start-up
+accelerator on both sides to reach 0.33% without losing the wake-up. The row stays pending at 0.55%.
