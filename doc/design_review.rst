@@ -6,7 +6,7 @@ They worked concrete cases through it by hand and with a small sampled-data loop
 circuit was simulated at that stage. A second review of the plan added the cases S1 to S4, and the review of the first cut (every block
 as transistors, working at typical) added C1 to C14.
 The table keeps each finding, its fix and the bench or run that covers it. The status column gives
-the state in the whole sign-off of 2026-12-20, or says that the cover arrives with the model or the
+the state in the whole sign-off of 2026-12-20 (commit a40e22c), or says that the cover arrives with the model or the
 logic.
 
 .. list-table::
@@ -35,7 +35,7 @@ logic.
        continuous peaks of x1 and x2 (0.76 V at most over the trimmed range). DC benches start at zero
        input and ramp the level in.
      - swing_40, swing_20 (whole run from power-down release)
-     - met at tt and ff; 1.48 V (40 MHz) and 1.06 V (20 MHz) at ss from a start transient, pending
+     - met at every corner after the start-up repairs (see C3 and C5)
    * - R3
      - The RC product spreads from 0.735 to 1.31 of nominal. No untrimmed coefficient set holds the
        ff swing and the ss SNDR together.
@@ -50,17 +50,19 @@ logic.
        so the outer comparators trip at the wrong level and the ideal SQNR falls to 34 dB.
      - high
      - The thresholds come from a res_high_po ladder between vrefp and vrefn. Each comparator
-       compares x2p with one tap and the mirrored tap with x2n, so both of its pairs are balanced at
-       the threshold.
-     - comparator bench: seven thresholds within 20 mV at ss -40 C and ff 85 C
-     - pending: unclean decisions at op-amp 2's real common mode
+       averages x2p with the mirrored tap and x2n with its tap through equal resistors, so both
+       nodes sit near 0.8 V at every threshold and one pair serves all seven.
+     - comparator bench: seven thresholds within 20 mV at tt, ss -40 C and ff 85 C
+     - met (own rows comparator_thresholds and comparator_decision)
    * - R5
      - Op-amp cells joined only at their inputs and outputs keep their inner pole and feedforward
        zero fixed in hertz, giving 2.5 to 7.6 degrees and 0.1 to 0.9 dB between the modes.
      - high
-     - Both cells are joined at every internal node and one cell's currents are cut.
+     - Both cells are joined at every internal node and one cell's currents are cut. MOS stand-ins
+       on the joined nodes and a stand-in branch in each resistor bank replace the capacitance that
+       the cut devices and the opened branch take with them.
      - lf_gain_match, lf_phase_match, pm rows
-     - gain and pm rows met with the first integrator extracted; phase up to 4.0 degrees, pending
+     - met with the first integrator extracted
    * - R6
      - The wake-up criterion is tighter than the settled loop's own wander (32-cycle averages move in
        steps of 0.89% of full scale).
@@ -70,16 +72,15 @@ logic.
        its time limit. The final value must lie within 1% of zero and codes 3 and 4 must each fill a
        quarter of that record.
      - wakeup row; the model prints the wander against input level
-     - wakeup runs; model print-out pending
+     - wakeup met at every corner and temperature; model print-out pending
    * - R7
      - Power-down release frees C1 and C2 about 0.3 us before the DAC current exists, so the start
        state is random.
      - high
-     - A ready signal from the bias (the DAC reference past two thirds of its value) starts a
-       sequence on falling clock edges: the registers are freed first and the C1 and C2 shorts three
-       edges later. While C2 is shorted, DAC2 through Rz closes a loop around the quantizer that
-       settles to codes 3 and 4. The registers reset to code 3, so before they run the DACs push one
-       unit, not seven, into the held integrators.
+     - A ready signal from the bias starts a sequence on falling clock edges: the registers are
+       freed first and the integrators 9 to 13 periods later, once the DAC references have settled.
+       While held, each integrator's outputs and its virtual grounds are shorted pairwise, so x2 is
+       zero and the registers hold code 3 or 4; they reset to code 3.
      - wakeup, bias_startup, swing rows from release
      - runs
    * - R8
@@ -164,21 +165,21 @@ logic.
    * - C3
      - The common-mode loops have 13 to 20 dB of gain, so x2's common mode sits at 0.68 to 0.82 V and the outer thresholds move 33 to 60 mV. The comparator bench pinned the common mode at 0.8 V.
      - high
-     - A common-mode error amplifier with a mirror load and Miller capacitors from the outputs. The comparator bench drives the quantizer at op-amp 2's own output common mode and 30 mV either side, in both modes, with each q loaded by a register.
-     - comparator rows, pm_other_loops
-     - loop met (54.7 degrees or more); comparator rows pending
+     - A common-mode error amplifier with a mirror load, Miller capacitors from the outputs and a degenerated pair on 1.25 uA, which recovers the common mode at about 6 V/us. The quantizer's thresholds no longer depend on x2's common mode. The comparator bench drives the quantizer at op-amp 2's own output common mode and 30 mV either side, in both modes, with each q loaded by a register.
+     - comparator rows, pm_other_loops, swing rows
+     - met
    * - C4
      - The full-scale chain matches to 1.11% one sigma (reference copy 0.91%, amplifier offset 0.47%, R_ref against 2 R_in 0.45%, DAC1 units 0.33%).
      - high
-     - Reference copies of four times the area and a larger amplifier pair: 0.746% one sigma over 30 samples. Standard-Vt copies do not fit the headroom at ss, -40 C. Not met against the 0.33% one-sigma target.
+     - A larger V-to-I pair with long loads and W50 L20 reference copies: 0.44% one sigma over 30 samples in the sign-off (0.55% on the draws of the run that chose them), the DAC units now the largest term. Not met against the 0.33% one-sigma target; long DAC cells meet it but slow the DAC bias lines past the wake-up row.
      - fullscale_mismatch (the project's own row, 30 samples), dc mismatch rows
      - pending
    * - C5
      - The DACs run into the held integrators at start-up, because the registers hold code 0 while the reference is up; ready comes 0.9 us after release at ss -40 C.
      - high
-     - The registers reset to code 3 (one unit off balance). ready is the reference past two thirds of its value, with no delay capacitor, and the start sequence counts clock edges after it.
+     - The registers reset to code 3 (one unit off balance). ready needs the reference copy detector and the balanced V-to-I amplifier, with no delay capacitor, and the start sequence counts clock edges after it. The DAC cascode gates start on, so sinks and sources rise together.
      - swing rows from release, wakeup
-     - runs
+     - met
    * - C6
      - wakeup passes a dead modulator: a constant code prints settle_us = 0.025.
      - high
@@ -202,7 +203,7 @@ logic.
      - medium
      - startup watches every bias output in the ramp and the release, compares each with its design value and checks ready's timing.
      - bias_startup
-     - met at every corner (0.22 to 0.47 us)
+     - met at every corner (0.34 to 0.82 us)
    * - C10
      - power counts the bench's clock buffers and output loads, and its test cannot tell the modes apart.
      - low
@@ -230,6 +231,6 @@ logic.
    * - C14
      - CI took 107 minutes on 8 cores, about 790 CPU minutes.
      - high
-     - Bypass in the clocked runs, shorter DC and wake-up records, default tolerances, the stretch row on the binding row's runs.
+     - Bypass in the clocked runs, shorter DC and wake-up records, default tolerances, the stretch row on the binding row's runs, and a quantizer of 231 transistors with no static bias instead of 399.
      - each landing's CI duration; Benches, section CPU time
-     - runs
+     - 47.3 minutes on 8 cores, 348 CPU minutes

@@ -38,7 +38,7 @@ Xretime q0 q1 q2 q3 q4 q5 q6 clk run_registers d0 d1 d2 d3 d4 d5 d6
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b vdd vss retiming
 
 * feedback DACs: a high bit sinks from the positive virtual ground, so out_plus goes to the negative one.
-* They start with the bias; until the start sequence ends the C1 and C2 shorts carry their current.
+* They start with the bias; until the start sequence ends the virtual-ground shorts carry their current.
 Xdac1 vg1n vg1p bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b
 + iref_dac1 half half_b pd pd_b vdd vss dac
 Xdac2 vg2n vg2p bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b

@@ -22,30 +22,32 @@ with the model.
 
 | Corner | RC at code 6 | Code |
 |---|---|---|
-| tt, -40 C | 26.10 ns | 7 |
-| tt, 27 C | 27.16 ns | 6 |
-| tt, 85 C | 28.18 ns | 5 |
-| ss, -40 C (res and cap high) | 35.16 ns | 0 |
-| ss, 85 C | 37.02 ns | 0 |
-| ff, -40 C (res and cap low) | 19.47 ns | 15 |
-| ff, 85 C | 20.88 ns | 14 |
+| tt, -40 C | 26.21 ns | 7 |
+| tt, 27 C | 27.27 ns | 6 |
+| tt, 85 C | 28.30 ns | 5 |
+| ss, -40 C (res and cap high) | 35.30 ns | 0 |
+| ss, 85 C | 37.17 ns | 0 |
+| ff, -40 C (res and cap low) | 19.56 ns | 15 |
+| ff, 85 C | 20.98 ns | 13 |
 
-At ss the product is 1.29 to 1.36 of its target, just past the trim's reach of 1.32 at code 0, and
-ff at -40 C sits at code 15. The figures come from the lf_ac runs of the whole sign-off of
-2026-12-20.
+At ss the product is 1.30 to 1.37 of its target, just past the trim's reach of 1.32 at code 0, and
+ff at -40 C sits at code 15. The figures come from the lf_ac and dc40 runs of the whole sign-off of
+2026-12-20 (commit a40e22c). The replica's virtual ground is not a real one, so the resistor banks'
+mode stand-in gates add their off capacitance to it: it reads about 0.4% high (27.27 against
+27.16 ns at tt), which moved no code.
 
 ## Benches and figures
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | lf_ac | The loop filter from its blocks with the bias, both DACs and the quantizer attached, held at zero by a bench leak that scales with the mode. The input path by AC, and the DAC path by AC current at both DACs' outputs, each scaled in each mode by the unit current that its DAC carries there. The 20 MHz mode at f is compared with the 40 MHz mode at 2f from fs/64 to fs/2, phase unwrapped. | gain_err_db, phase_err_deg |
-| dc40, dc20 | Release at zero input, a ramp to +50% of full scale over 16 cycles, 4 cycles of settling and a 128-cycle average, then a ramp to -50% over 24 cycles, 4 cycles and another average. The swing is the largest integrator output from release on. | error_pct, swing_v |
-| xfer40, xfer20 | The same at -70, -35, 0, +35 and +70% of full scale, each level ramped in over 16 cycles and settled for 4, worst of the five. | error_pct |
-| pm | Middlebrook double injection at the loop breaks that the blocks bring out: each integrator's op-amp outputs against its loads (differential and common-mode loops) and the bias block's V-to-I amplifier against the mirror gates, both modes, on real bias blocks. | int1_40_deg, int1_20_deg, int2_40_deg, int2_20_deg, aux_min_deg |
+| dc40, dc20 | Release at zero input, held until the integrators are free at every corner (1.2 us at 40 MHz, 1.4 us at 20 MHz), a ramp to +50% of full scale over 16 cycles, 4 cycles of settling and a 128-cycle average, then a ramp to -50% over 24 cycles, 4 cycles and another average. The swing is the largest integrator output from release on. | error_pct, swing_v |
+| xfer40, xfer20 | The same at -70, -35, 0, +35 and +70% of full scale, each level ramped in over 16 cycles and settled for 4, worst of the five; the first ramp starts at 0.8 us (40 MHz) and 1.2 us (20 MHz), once the integrators are free at tt. | error_pct |
+| pm | Middlebrook double injection at the loop breaks that the blocks bring out: each integrator's op-amp outputs against its loads (differential and common-mode loops) and the bias block's V-to-I amplifier against the mirror gates, both modes, on real bias blocks, with the real quantizer as op-amp 2's load. | int1_40_deg, int1_20_deg, int2_40_deg, int2_20_deg, aux_min_deg |
 | startup | The bias after a 10 us supply ramp and after power-down release, every output loaded as in the modulator. | bias_settle_us |
 | wakeup | Release at zero differential input, 40 MHz mode. The final value is the mean of the 128 cycles after the 2 us mark. It must lie within 1% of FS of zero, codes 3 and 4 must each fill a quarter of that record, ready must rise, and one DAC1 unit's current must be within 1% of its final value from the start of the first 32-cycle window that stays within 1% of FS. | settle_us, ready_us |
 | power | Supply power with a -6 dBFS tone, averaged over 60 cycles from 1 us after power-down release in each mode. | p40_mw, p20_mw |
-| comparator | The quantizer alone, driven through 200 Ohm at the common mode that op-amp 2 delivers and 30 mV either side, both modes, each output loaded by a register. Each threshold is found by a slow ramp, and the decision time at a few mV of overdrive. | offset_max_mv, decision_ns |
+| comparator | The quantizer alone, driven through 200 Ohm at the common mode that op-amp 2 delivers and 30 mV either side, both modes at their own clock, each output loaded by a register, reltol 1e-4. Each threshold is bracketed by successive approximation to 2 mV; then a stair climbs 3 mV over each bracket's middle after a low decision and descends 3 mV under it after a high one, so every decision must be clean in both directions, and the decision time is the worse of rising and falling q. | offset_max_mv, decision_ns |
 | fullscale | The bias, two R_in banks and DAC1 at code 7 into 0.8 V virtual grounds: full scale against 0.8 V in both modes, and its four terms. | error_pct, error20_pct |
 | retiming | The registers and switch drivers with their loads: reset code, clock-to-bit delay and the bit_b-to-bit crossing skew in both directions. | bit_skew_asymmetry_ps, clk_to_bit_ns |
 | spectrum40 | 8192 output codes with a -6 dBFS tone at bin 83, 40 MHz mode, and the in-band SNDR from tools/spectrum.py. Run by `make spectrum`, not by CI. | sndr40_db |
@@ -60,33 +62,32 @@ control section on a programmed output code with known answers, on a stand-in fi
 
 ## CPU time
 
-One run is one ngspice process on one core. The whole modulator has about 1,330 transistors plus the
-extracted parasitics of the first integrator, and a clocked cycle costs about 2.7 s of CPU at tt.
-The times below are the wall times of each run in the whole sign-off of 2026-12-20 on the design
-machine (8 cores, every core busy, so they stand for CPU time), and each bench's minutes in the
+One run is one ngspice process on one core, and every clocked run carries the extracted parasitics
+of the first integrator. The times below are the wall times of each run in the
+whole sign-off of `.ci/run` on a clean clone (2026-12-20, commit a40e22c) on the design machine
+(8 cores, every core busy, so they stand for CPU time), and each bench's minutes in the
 configuration leave room above them.
 
 | Bench | Runs in a whole sign-off | Minutes a run |
 |---|---|---|
-| xfer40, xfer20 | 1 each, tt | 36 |
-| dc40 | 8 (3 corners, 5 mismatch samples) | 14 to 17 |
-| dc20 | 8 | 14 to 18 |
-| wakeup | 6 (3 corners at -40 and 85 C) | 10 to 15 |
-| comparator | 3 | 10 to 11 |
-| power | 1 | 9 |
-| lf_ac | 6 | 1.3 to 1.9 |
-| pm | 6 | 0.9 to 1.2 |
-| startup | 6 | 1.0 to 1.1 |
+| xfer40, xfer20 | 1 each, tt | 26 and 26.5 |
+| dc40 | 8 (3 corners, 5 mismatch samples at tt) | 10.6 to 14.0 |
+| dc20 | 8 | 11.1 to 14.2 |
+| wakeup | 6 (3 corners at -40 and 85 C) | 6.9 to 10.0 |
+| comparator | 3 | 6.9 to 7.7 |
+| power | 1 | 6.3 |
+| pm | 6 | 1.1 to 1.4 |
+| lf_ac | 6 | 0.6 to 0.9 |
+| startup | 6 | 0.6 to 0.8 |
+| retiming | 3 | 0.7 |
 | fullscale | 30 (mismatch samples at tt) | under 0.1 |
-| retiming | 3 | under 2 |
-| planted fault (lf_ac again) | 6 | 2 minutes in all |
-| integrator1 configuration (DRC, LVS, extraction, int1_loop, layout fault) | 1 | 1 in all |
+| planted fault (lf_ac again) | 6 | 1 minute in all |
+| integrator1 configuration (DRC, LVS, extraction, int1_loop, layout fault) | 1 | under 1 in all |
 
-The whole `.ci/run` took 64.8 minutes on 8 cores and 469 CPU minutes (2026-12-20, clean clone); a
-second run on a clean clone with the final pending list took 66.5 minutes and 441 CPU minutes while
-the crossed-corner runs shared the machine, and ended in SIGNOFF OPEN for okaloop and SIGNOFF PASS
-for integrator1.
-The DC benches are 54% of it. On a machine with 2 cores the same run would need about four hours,
-far over CI's limit of 120 minutes, so the next additions (the model, the DWA gates) must come with
-fewer device evaluations in the clocked runs: a leaner comparator is the first candidate, since the
-seven comparators are about 400 of the devices and switch on every edge.
+That `.ci/run` took 47.3 minutes on 8 cores and 348 CPU minutes, and ended in SIGNOFF OPEN for
+okaloop and SIGNOFF PASS for integrator1. Against the first cut's comparators the quantizer now has
+231 transistors instead of 399 and no static bias, which cut a clocked cycle's cost by about a tenth;
+the DC runs grew by 24 cycles (40 MHz) and 8 cycles (20 MHz) to wait for the later release. The DC
+benches are 56% of the total. On a machine with 2 cores the same run would need about three hours,
+over CI's limit of 120 minutes, so the model and the DWA gates must come with fewer device
+evaluations in the clocked runs or fewer of them.

@@ -259,8 +259,20 @@ and W4 L4.8 loads it is back to 51 to 59 degrees and the term is 0.13%. (2) Refe
 W50 L20 in strong inversion: the copy term fell to 0.19%, but the bias start-up at ss, -40 C grew to
 1.06 us, so the start kick was doubled to 40 uA and the detector set to a twelfth of the core
 current, since the long copies' current lags their gate while it slews (0.82 us at ss, -40 C now;
-outputs within 2% 0.05 to 0.085 us after ready). The bench reads 0.55%. (3) Long DAC cells (PMOS
+outputs within 2% 0.05 to 0.085 us after ready). The bench read 0.55% in that run and 0.44% in the
+whole sign-off of commit a40e22c, on other draws: the DAC bias gained four devices in between, which
+reshuffles every sample, so the two figures come from different draws. (3) Long DAC cells (PMOS
 W1.5 L14, NMOS W1 L16): 0.30%, met, but the DAC unit currents then reached 1% only 1.30 us after
 release at tt, 85 C, and the wake-up at ff, 85 C went from 1.3 to 5.2 us; reverted. Settling grows
 about as the inverse square of the cells' mismatch, so the DAC bias lines would need a start-up
-accelerator on both sides to reach 0.33% without losing the wake-up. The row stays pending at 0.55%.
+accelerator on both sides to reach 0.33% without losing the wake-up. The row stays pending at 0.44%.
+
+## Full scale 4% high at the ff_hot_low crossing
+
+The crossed-corner runs of commit a40e22c read the full scale 4.05% of FS high at ff, 1.62 V, 85 C
+with low passives, nearly all of it (3.86%) from the reference copy term; the same bench read 0.49%
+there with the earlier W80 L8 copies. The W50 L20 copies chosen for matching need a larger
+saturation voltage, and the suspect is the pass device's cascode, which leaves saturation at ff and
+1.62 V, so the pass device and the DAC copies no longer see the same drain voltage. No
+operating-point run has confirmed it yet and nothing is mended; it is on the pending list.
+
