@@ -40,9 +40,10 @@ degrees, 1.86 ns). Two things fail at the crossings now.
 
 The full scale at ff_hot_low (ff, 1.62 V, 85 C, low passives) is 4.05% of FS high, from the reference
 copy term alone (3.86%); it was 0.49% with the earlier W80 L8 copies. The longer W50 L20 copies
-chosen for matching have a larger saturation voltage, and the suspect is the pass device's cascode,
-which leaves saturation at ff and 1.62 V (bias_core notes it), so that the pass device and the DAC
-copies no longer see the same drain voltage; this was not yet confirmed by an operating-point run.
+chosen for matching need more drain voltage than the pass device has left there: an operating
+point of the full-scale deck at that crossing puts its drain at 1.19 V (its cascode in triode under
+ref_node at 1.10 V) against 1.10 V at DAC1's copy, with 0.91 V of gate drive, so the pass device
+enters triode and the V-to-I loop raises every copy's current.
 The start-up bench's DAC reference at that crossing also ends 2.9% over its design value. It is on
 the pending list (fullscale_crossed) and is not mended yet.
 

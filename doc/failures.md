@@ -271,8 +271,11 @@ accelerator on both sides to reach 0.33% without losing the wake-up. The row sta
 
 The crossed-corner runs of commit a40e22c read the full scale 4.05% of FS high at ff, 1.62 V, 85 C
 with low passives, nearly all of it (3.86%) from the reference copy term; the same bench read 0.49%
-there with the earlier W80 L8 copies. The W50 L20 copies chosen for matching need a larger
-saturation voltage, and the suspect is the pass device's cascode, which leaves saturation at ff and
-1.62 V, so the pass device and the DAC copies no longer see the same drain voltage. No
-operating-point run has confirmed it yet and nothing is mended; it is on the pending list.
+there with the earlier W80 L8 copies. An operating point at that crossing (the full-scale deck with
+a print of the copies' drains) shows the cause: the pass device's drain sits at 1.19 V, since its
+cascode is in triode below ref_node (1.10 V), while DAC1's copy has its drain at 1.10 V. With a gate
+drive of 0.91 V, the W/L of 2.5 that the long copies were given needs more than the 0.43 V left to
+the pass device, which enters triode, and the loop raises every copy's current to make up for it.
+Wider copies, or a pass device whose drain does not depend on its cascode at 1.62 V, are the candidates;
+nothing is mended yet, and it is on the pending list.
 
