@@ -175,7 +175,8 @@ the first cut moved the outer thresholds by about 0.7 mV per mV of common mode (
 sat 21 and 23 mV off at tt with the common mode 30 mV low), and the bench found decisions still low
 at 3 mV over the bracketed threshold, so it printed no figure. The unclean case that could be
 reproduced (comparator 2, 20 MHz mode, tt) was numerical: it went away with reltol 1e-4, which the
-comparator bench now sets, tightening its tolerance. The quantizer was rebuilt: each comparator forms
+comparator bench now sets, tightening its tolerance. The bench also clocked its 20 MHz mode at 80 MHz (the period
+formula was inverted); it now runs at 50 ns. The quantizer was rebuilt: each comparator forms
 (x2p + refn)/2 and (x2n + refp)/2 through four equal resistor arms, so both nodes sit near 0.8 V at
 every threshold and one NMOS pair serves all seven; the thresholds are resistor ratios and do not
 move with x2's common mode. A StrongARM latch with no static bias drives the SR latch. Attempts:
