@@ -6,7 +6,7 @@ CONFIG := signoff/okaloop.toml
 INT1_LEAVES := spice/integrator1.spice spice/resistor_bank.spice spice/capacitor_bank.spice \
 	spice/opamp.spice spice/opamp_cell.spice spice/opamp_cmfb.spice
 
-.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed clean
+.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed model model-dc model-wander clean
 
 all: test
 
@@ -38,6 +38,17 @@ sweep:
 	$(PYTHON) tools/coefficient_sweep.py
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.68 0.80
 	$(PYTHON) tools/coefficient_sweep.py --check 0.80 1.68 0.80 --clock 20e6
+
+# real-number model on the nominal parameters: peak SNDR, DC windows, 32-period wander
+MODEL_PARAMS ?= tests/cases/model_nominal.params
+model:
+	$(PYTHON) tools/model_run.py --params $(MODEL_PARAMS) --sndr --seed 1
+
+model-dc:
+	$(PYTHON) tools/model_run.py --params $(MODEL_PARAMS) --dc
+
+model-wander:
+	$(PYTHON) tools/model_run.py --params $(MODEL_PARAMS) --wander
 
 # 8192-sample transistor spectrum at typical, 40 MHz mode (about six CPU hours)
 spectrum: layout
