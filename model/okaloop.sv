@@ -13,7 +13,9 @@
 //   J2 = (x1 - vg2) / R_12 - Jdac2,  d(vc2)/dt = J2 / C2,  d(o2)/dt = -wp2 (o2 + A2 vg2), x2 = -o2
 `timescale 1ns / 1fs
 
-module okaloop (
+module okaloop #(
+    parameter string PARAMETERS_PLUSARG = "params"  // plusarg that names the parameter file
+) (
     input  real        inp,
     input  real        inn,
     input  logic       clk,
@@ -422,8 +424,8 @@ module okaloop (
 
     initial begin
         int noise_option;
-        if (!$value$plusargs("params=%s", parameter_path))
-            $fatal(1, "okaloop: no parameter file: give +params=FILE");
+        if (!$value$plusargs({PARAMETERS_PLUSARG, "=%s"}, parameter_path))
+            $fatal(1, "okaloop: no parameter file: give +%s=FILE", PARAMETERS_PLUSARG);
         noise_on = 1;
         if ($value$plusargs("noise=%d", noise_option)) noise_on = (noise_option != 0);
         if (!$value$plusargs("seed=%d", seed)) begin
