@@ -6,7 +6,7 @@ CONFIG := signoff/okaloop.toml
 INT1_LEAVES := spice/integrator1.spice spice/resistor_bank.spice spice/capacitor_bank.spice \
 	spice/opamp.spice spice/opamp_cell.spice spice/opamp_cmfb.spice
 
-.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed model model-dc model-wander clean
+.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed model model-dc model-wander dwa-bench trim-calibration clean
 
 all: test
 
@@ -49,6 +49,14 @@ model-dc:
 
 model-wander:
 	$(PYTHON) tools/model_run.py --params $(MODEL_PARAMS) --wander
+
+# DWA logic's self-checking bench around the model
+dwa-bench:
+	$(PYTHON) tools/dwa_bench.py
+
+# trim code from d[6:0] at RC 0.735, 1 and 1.31 of nominal against the direct RC search (about 80 CPU seconds)
+trim-calibration:
+	$(PYTHON) tools/trim_calibration.py --params $(MODEL_PARAMS)
 
 # 8192-sample transistor spectrum at typical, 40 MHz mode (about six CPU hours)
 spectrum: layout

@@ -246,16 +246,23 @@ def dc(executable, work, params, parameters, modes):
     for run in runs:
         ratio = rc_over_period(parameters, run.mode)
         values = fraction(run.codes)
-        errors = []
+        readings = []
         for name, (first, last) in DC_TIMING[run.mode]["windows"].items():
             target = 0.5 if name == "high" else -0.5
             average, corrected = dc_correction.window_average(values, run.x1, first, last, ratio)
-            errors.append(abs(corrected - target))
+            readings.append((corrected, target))
             print(f"dc{run.mode}.{name}_average = {average:.6f}")
             print(f"dc{run.mode}.{name}_corrected = {corrected:.6f}")
             print(f"dc{run.mode}.{name}_x1_start_v = {run.x1[first]:.6f}")
             print(f"dc{run.mode}.{name}_x1_end_v = {run.x1[last + 1]:.6f}")
-        print(f"dc{run.mode}.error_pct = {100 * max(errors):.4f}")
+        print(f"dc{run.mode}.error_pct = {dc_error_pct(readings):.4f}")
+
+
+def dc_error_pct(readings):
+    """Worst distance of corrected averages from their targets, % FS."""
+    if not readings:
+        raise ModelError("no DC windows")
+    return 100 * max(abs(value - target) for value, target in readings)
 
 
 def wander(executable, work, params, parameters, modes):
