@@ -145,5 +145,7 @@ let phase_error = max(phase_input, phase_dac)
 echo "input path: $&gain_input dB, $&phase_input deg; DAC path: $&gain_dac dB, $&phase_dac deg"
 echo "gain_err_db = $&gain_error"
 echo "phase_err_deg = $&phase_error"
+* responses for the datasheet: frequency in the 20 MHz mode, the 40 MHz responses at twice it
+wrdata lf_responses.txt db(input20) cph(input20) db({$ac_input40}.input40) cph({$ac_input40}.input40) db({$ac_dac20}.dac20) cph({$ac_dac20}.dac20) db({$ac_dac40}.dac40) cph({$ac_dac40}.dac40)
 .endc
 .end

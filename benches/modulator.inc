@@ -9,6 +9,7 @@
 .include $ROOT/spice/quantizer.spice
 .include $ROOT/spice/dac.spice
 .include $ROOT/spice/retiming.spice
+.include $ROOT/spice/modulator_logic.spice
 
 * KLU solves this size of matrix about a quarter faster than the default solver. Bypass skips
 * devices whose terminals have not moved: 17% less CPU with the same codes. It is set here and
@@ -63,3 +64,4 @@ Xload6 d6 0 0 fixture fixture out6 sky130_fd_sc_hd__buf_1
 
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd) i(vdd)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ready) v(trim_drive) v(trim_virtual)
+.save v(clk) v(xdut.bit0) v(xdut.bit1) v(xdut.bit2) v(xdut.bit3) v(xdut.bit4) v(xdut.bit5) v(xdut.bit6)

@@ -19,9 +19,9 @@ Vq4 q4 0 pwl(0 {vdd} 100n {vdd} {100n+tr} 0)
 Vq5 q5 0 0
 Vq6 q6 0 pwl(0 {vdd} 50n {vdd} {50n+tr} 0 125n 0 {125n+tr} {vdd})
 
-Xret q0 q1 q2 q3 q4 q5 q6 clk reset_b d0 d1 d2 d3 d4 d5 d6 b0 b1 b2 b3 b4 b5 b6 c0 c1 c2 c3 c4 c5 c6 vdd vss retiming
+Xret q0 q1 q2 q3 q4 q5 q6 clk reset_b b0 b1 b2 b3 b4 b5 b6 c0 c1 c2 c3 c4 c5 c6 vdd vss retiming
 
-* loads: switch gates of two DACs per bit line, a buffer input per output
+* loads: switch gates of two DACs per bit line
 Cb0 b0 0 20f
 Cb1 b1 0 20f
 Cb2 b2 0 20f
@@ -36,39 +36,28 @@ Cc3 c3 0 20f
 Cc4 c4 0 20f
 Cc5 c5 0 20f
 Cc6 c6 0 20f
-Xl0 d0 vss vss vdd vdd o0 sky130_fd_sc_hd__buf_1
-Xl1 d1 vss vss vdd vdd o1 sky130_fd_sc_hd__buf_1
-Xl2 d2 vss vss vdd vdd o2 sky130_fd_sc_hd__buf_1
-Xl3 d3 vss vss vdd vdd o3 sky130_fd_sc_hd__buf_1
-Xl4 d4 vss vss vdd vdd o4 sky130_fd_sc_hd__buf_1
-Xl5 d5 vss vss vdd vdd o5 sky130_fd_sc_hd__buf_1
-Xl6 d6 vss vss vdd vdd o6 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save vdd clk reset_b b0 c0 b6 c6 d0 d6 i(vsupply)
+save vdd clk reset_b b0 c0 b6 c6 i(vsupply)
 tran 10p 175n
 meas tran vsupply avg v(vdd) from=0 to=175n
 let half = vsupply/2
 
-* reset holds code 3: bit 0 high, bit 6 low, both d outputs low
+* reset holds code 3: bit 0 high, bit 6 low
 meas tran reset_b0 min v(b0) from=5n to=29n
 meas tran reset_b6 max v(b6) from=5n to=29n
-meas tran reset_d0 max v(d0) from=5n to=29n
 
-* d0 shows the reset code from release until the first edge, so its second rise is timed.
 * bit 0 (stored inverted) falls at the edge of 37.5 ns, rises at 62.5 ns and falls at 112.5 ns;
 * bit 6 rises at 37.5 ns, falls at 62.5 ns and rises at 137.5 ns
 let tr0 = -1
 let tf0 = -1
 let tf6 = -1
 let tr6 = -1
-let td0 = -1
 meas tran tr0 trig v(clk) val=$&half fall=3 targ v(b0) val=$&half rise=1
 meas tran tf0 trig v(clk) val=$&half fall=5 targ v(b0) val=$&half fall=2
 meas tran tr6 trig v(clk) val=$&half fall=6 targ v(b6) val=$&half rise=2
 meas tran tf6 trig v(clk) val=$&half fall=3 targ v(b6) val=$&half fall=1
-meas tran td0 trig v(clk) val=$&half fall=3 targ v(d0) val=$&half rise=2
 
 * crossing skew, bit_b against bit, in each direction; a DAC pair switches alike both ways
 * when bit_b leads a rising bit by as much as it trails a falling one
@@ -86,21 +75,18 @@ let worst = max(max(tr0, tf0), max(tf6, tr6))
 let least = min(min(tr0, tf0), min(tf6, tr6))
 let clk_to_bit_ns = worst*1e9
 let clk_to_bit_min_ns = least*1e9
-let clk_to_d_ns = td0*1e9
 let skew_ps = max(max(abs(s0r), abs(s0f)), max(abs(s6r), abs(s6f)))*1e12
 let skew_asymmetry_ps = max(abs(s0r + s0f), abs(s6r + s6f))*1e12
 let power_uw = -isupply*vsupply*1e6
 echo "skews, bit 0 rise and fall, bit 6 rise and fall: $&s0r $&s0f $&s6r $&s6f"
-if least > 0 & td0 > 0 & s0r > -1 & s0f > -1 & s6r > -1 & s6f > -1
+if least > 0 & s0r > -1 & s0f > -1 & s6r > -1 & s6f > -1
   echo "clk_to_bit_ns = $&clk_to_bit_ns"
   echo "clk_to_bit_min_ns = $&clk_to_bit_min_ns"
-  echo "clk_to_d_ns = $&clk_to_d_ns"
   echo "bit_skew_ps = $&skew_ps"
   echo "bit_skew_asymmetry_ps = $&skew_asymmetry_ps"
 end
 echo "reset_bit0_min_v = $&reset_b0"
 echo "reset_bit6_max_v = $&reset_b6"
-echo "reset_d0_max_v = $&reset_d0"
 echo "retiming_power_uw = $&power_uw"
 .endc
 .end

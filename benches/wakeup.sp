@@ -85,6 +85,7 @@ let ready_us = (ready_at - 0.1u) * 1e6
 let current_ua = final_current * 1e6
 echo "final average $&final (fraction of FS), codes 3 and 4: $&threes and $&fours of 128"
 echo "DAC1 unit current $&current_ua uA, last outside 1% at sample $&last_current; last window outside 1% ends at sample $&last_bad"
+wrdata wakeup_codes.txt value
 if ready_at > 0
   echo "ready_us = $&ready_us"
 end

@@ -34,7 +34,11 @@ Xint2 x1p x1n vg2p vg2n x2p x2n x2p x2n vcm ibias_op2 half half_b pd pd_b hold h
 
 Xquant x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 ibias_quant half half_b pd pd_b vdd vss quantizer
 
-Xretime q0 q1 q2 q3 q4 q5 q6 clk run_registers d0 d1 d2 d3 d4 d5 d6
+* DWA rotator and pointer, and d[6:0]'s own registers fed ahead of it; kit cells from the flow
+Xlogic clk run_registers q0 q1 q2 q3 q4 q5 q6 units0 units1 units2 units3 units4 units5 units6
++ d0 d1 d2 d3 d4 d5 d6 vdd vss modulator_logic
+
+Xretime units0 units1 units2 units3 units4 units5 units6 clk run_registers
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b vdd vss retiming
 
 * feedback DACs: a high bit sinks from the positive virtual ground, so out_plus goes to the negative one.

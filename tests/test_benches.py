@@ -15,10 +15,10 @@ CYCLE = "floor(time/{period} - 0.5)"
 EVERY_FOURTH = f"(({CYCLE}) - 4*floor(({CYCLE})/4) == 0)"
 
 
-def run_deck(tmp_path, bench, code, drop=None, ready="0.3u", cell_step="0.2u"):
+def run_deck(tmp_path, bench, code, drop=None, ready="0.3u", cell_step="0.2u", bit_delay="0.4n"):
     """Run a bench with the stand-in fixture and return its figures."""
-    fixture = (FIXTURE.read_text().replace("CODE", f"({code})").replace("READY", ready)
-               .replace("CELLSTEP", cell_step))
+    fixture = (FIXTURE.read_text().replace("BITDELAY", bit_delay).replace("CODE", f"({code})")
+               .replace("READY", ready).replace("CELLSTEP", cell_step))
     if drop:
         fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith(drop))
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -153,3 +153,29 @@ def test_power_reads_each_mode_from_its_own_window(tmp_path):
 def test_a_missing_output_bit_gives_no_figure(tmp_path, bench, figure):
     figures = run_deck(tmp_path, bench, "4", drop="Bd6")
     assert figure not in figures
+
+
+# the agreement records: register delay and x1 at the window edges
+@pytest.mark.parametrize("bench", ["dc40", "dc20"])
+@pytest.mark.parametrize("delay_ns", [0.4, 1.3])
+def test_dc_register_delay_is_the_bit_lag_behind_the_falling_clock(tmp_path, bench, delay_ns):
+    figures = run_deck(tmp_path, bench, "3", bit_delay=f"{delay_ns}n")
+    # bit k lags by the delay plus k 0.1 ns: 0.3 ns more on average
+    assert figures["register_delay_ns"] == pytest.approx(delay_ns + 0.3, abs=0.02)
+
+
+@pytest.mark.parametrize("bench, times", [("dc40", (1.6875e-6, 4.8875e-6, 5.5875e-6, 8.7875e-6)),
+                                          ("dc20", (2.375e-6, 8.775e-6, 10.175e-6, 16.575e-6))])
+def test_dc_x1_is_read_at_the_window_edges(tmp_path, bench, times):
+    import math
+    figures = run_deck(tmp_path, bench, "3")
+    names = ("x1_high_start", "x1_high_end", "x1_low_start", "x1_low_end")
+    for name, time in zip(names, times):
+        # the stand-in's x1 is 0.6 V differential at 1 MHz
+        assert figures[name] == pytest.approx(0.6 * math.sin(2 * math.pi * 1e6 * time), abs=2e-3)
+
+
+def test_dc_gives_no_register_delay_without_bit_edges(tmp_path):
+    figures = run_deck(tmp_path, "dc40", "3", drop="Vbit")
+    assert "register_delay_ns" not in figures
+    assert "error_pct" in figures

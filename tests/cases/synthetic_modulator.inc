@@ -19,6 +19,16 @@ Bd4 d4 0 V = {vdd} * (CODE > 4)
 Bd5 d5 0 V = {vdd} * (CODE > 5)
 Bd6 d6 0 V = {vdd} * (CODE > 6)
 
+* clock at the pin, and DAC bit lines that toggle at every falling edge, bit k BITDELAY + k 0.1 ns late
+Vclk clk 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+Vbit0 xdut.bit0 0 pulse(0 {vdd} {period/2 + BITDELAY + 0*0.1n} 100p 100p {period-100p} {2*period})
+Vbit1 xdut.bit1 0 pulse(0 {vdd} {period/2 + BITDELAY + 1*0.1n} 100p 100p {period-100p} {2*period})
+Vbit2 xdut.bit2 0 pulse(0 {vdd} {period/2 + BITDELAY + 2*0.1n} 100p 100p {period-100p} {2*period})
+Vbit3 xdut.bit3 0 pulse(0 {vdd} {period/2 + BITDELAY + 3*0.1n} 100p 100p {period-100p} {2*period})
+Vbit4 xdut.bit4 0 pulse(0 {vdd} {period/2 + BITDELAY + 4*0.1n} 100p 100p {period-100p} {2*period})
+Vbit5 xdut.bit5 0 pulse(0 {vdd} {period/2 + BITDELAY + 5*0.1n} 100p 100p {period-100p} {2*period})
+Vbit6 xdut.bit6 0 pulse(0 {vdd} {period/2 + BITDELAY + 6*0.1n} 100p 100p {period-100p} {2*period})
+
 * integrator outputs: 0.6 V differential peak on x1, 0.2 V on x2
 Vx1p xdut.x1p 0 sin(0.8 0.3 1Meg)
 Vx1n xdut.x1n 0 sin(0.8 -0.3 1Meg)
