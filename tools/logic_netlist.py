@@ -82,9 +82,16 @@ def parse_verilog(text, top):
         cell, name, pins_text = cell_match.groups()
         if not cell.startswith(PREFIX):
             raise NetlistError(f"{name}: {cell} is not a kit cell")
+        connection = r"\.\w+\s*\([^()]*\)"
+        if not re.fullmatch(rf"\s*({connection}\s*(,\s*{connection}\s*)*)?", pins_text):
+            raise NetlistError(f"{name}: unparsed pin list")
         pins = {}
         for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", pins_text):
+            if pin in pins:
+                raise NetlistError(f"{name}: pin {pin} given twice")
             if not net:
+                if pin in OUTPUT_PINS:
+                    continue
                 raise NetlistError(f"{name}: pin {pin} left open")
             if re.fullmatch(r"1'b[01]", net):
                 raise NetlistError(f"{name}: pin {pin} tied to a constant, expected a tie cell")
