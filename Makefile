@@ -6,7 +6,7 @@ CONFIG := signoff/okaloop.toml
 INT1_LEAVES := spice/integrator1.spice spice/resistor_bank.spice spice/capacitor_bank.spice \
 	spice/opamp.spice spice/opamp_cell.spice spice/opamp_cmfb.spice
 
-.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed clean
+.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed logic-netlist clean
 
 all: test
 
@@ -51,6 +51,11 @@ crossed: layout
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim signoff/crossed/crossed.toml $$bench --corner $$corner --out build/crossed/$$bench.$$corner \
 	    | grep "^$$bench $$corner" ; done; done | tee build/crossed/figures.txt
+
+# DWA logic: the flow, then its transistor netlist from the routed netlist
+logic-netlist:
+	sh flow/dwa_flow.sh
+	cp build/dwa_flow/flow/modulator_logic.spice spice/modulator_logic.spice
 
 clean:
 	rm -rf build
