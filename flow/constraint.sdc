@@ -17,8 +17,9 @@ set_input_delay -max 0.9 -clock clk -clock_fall [get_ports reset_n]
 set_input_delay -min 0.2 -clock clk -clock_fall [get_ports reset_n]
 set_input_transition 0.2 [get_ports reset_n]
 
-# units to the DAC registers (dfrtn_1, falling edge). The output delay is their setup at the
-# slow corner plus the inverter that bits 0 to 2 pass first; the hold side allows their hold time.
+# units to the DAC registers (dfrtn_1, falling edge). The output delay covers their setup at the
+# slow corner (0.44 ns) plus the inverter that bits 0 to 2 pass first, and the hold side covers
+# their hold time (0.18 ns slow, 0.05 ns fast).
 set unit_ports [get_ports {units[*]}]
 set_output_delay -max 0.8 -clock clk -clock_fall $unit_ports
 set_output_delay -min -0.2 -clock clk -clock_fall $unit_ports
