@@ -23,7 +23,7 @@ FULL_SCALE = 0.8
 TONE_BIN = 83            # coherent tone near a third of the band
 SETTLE = 320             # periods before the spectrum's record, start sequence included
 AMPLITUDES_DBFS = [-6.0, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0]
-JOBS = 2                 # simulations at a time
+JOBS = 1                 # simulations at a time: one core, as every bench in a sign-off gets
 
 # mode: clock period (s), signal band (Hz), half pin
 MODES = {"40": (25e-9, 1.25e6, 0), "20": (50e-9, 625e3, 1)}
