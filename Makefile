@@ -6,7 +6,7 @@ CONFIG := signoff/okaloop.toml
 INT1_LEAVES := spice/integrator1.spice spice/resistor_bank.spice spice/capacitor_bank.spice \
 	spice/opamp.spice spice/opamp_cell.spice spice/opamp_cmfb.spice
 
-.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed model model-dc model-wander dwa-bench trim-calibration clean
+.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed model model-dc model-wander dwa-bench trim-calibration datasheet-plots clean
 
 all: test
 
@@ -16,7 +16,7 @@ typical: layout
 
 # what the tests import
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -57,6 +57,13 @@ dwa-bench:
 # trim code from d[6:0] at RC 0.735, 1 and 1.31 of nominal against the direct RC search (about 80 CPU seconds)
 trim-calibration:
 	$(PYTHON) tools/trim_calibration.py --params $(MODEL_PARAMS)
+
+# datasheet plots from the model and named bench runs: LF_RUN is an lf_ac run directory; XFER40_RUN,
+# XFER20_RUN and WAKEUP_RUN are optional (model stand-ins without them)
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --params $(MODEL_PARAMS) --lf-run $(LF_RUN) \
+	  $(if $(XFER40_RUN),--xfer40-run $(XFER40_RUN)) $(if $(XFER20_RUN),--xfer20-run $(XFER20_RUN)) \
+	  $(if $(WAKEUP_RUN),--wakeup-run $(WAKEUP_RUN))
 
 # 8192-sample transistor spectrum at typical, 40 MHz mode (about six CPU hours)
 spectrum: layout

@@ -42,6 +42,21 @@ WANDER_WINDOW = 32
 WANDER_FINAL = 512
 WANDER_RECORD = 1024
 
+# DC transfer: each level ramped in over 16 periods from zero, settled 4, averaged over 128
+TRANSFER_LEVELS_PCT = [float(level) for level in range(-70, 71, 5)]
+TRANSFER_RAMP = 16
+TRANSFER_SETTLE = 4
+TRANSFER_WINDOW = 128
+
+# wake-up as the wakeup bench: 40 MHz, zero input, one record a period from 0 to 5.3 us, final
+# value over the 128 periods after the 2 us mark
+WAKEUP_MODE = "40"
+WAKEUP_CYCLES = 212
+WAKEUP_RELEASE = 4
+WAKEUP_FINAL = 84
+WAKEUP_WINDOW = 32
+WAKEUP_TOLERANCE = 0.01
+
 SINGLE_KEYS = ["trim_code", "c1", "c2", "register_delay", "ready_delay"]
 TEXT_KEYS = ["corner", "sample"]
 MODE_KEYS = ["r_in", "r_12", "r_z", "opamp1_gain", "opamp1_gbw", "opamp2_gain", "opamp2_gbw",
@@ -206,7 +221,8 @@ def fraction(codes):
 # ---------------------------------------------------------------------------------------------
 # figures
 
-def sndr(executable, work, params, parameters, seed, modes):
+def sndr_sweeps(executable, work, params, parameters, seed, modes):
+    """Tone runs at every amplitude; for each mode its (dBFS, SNDR, run) list."""
     runs = []
     for mode in modes:
         for index, dbfs in enumerate(AMPLITUDES_DBFS):
@@ -215,16 +231,23 @@ def sndr(executable, work, params, parameters, seed, modes):
                             amplitude=FULL_SCALE * 10 ** (dbfs / 20)))
     run_all(executable, work, runs)
 
-    print("# noise on: input noise and quantizer noise are estimates from the parameter file")
+    sweeps = {}
     for mode in modes:
         period, band, _ = MODES[mode]
-        figures = []
-        for run, dbfs in zip([run for run in runs if run.mode == mode], AMPLITUDES_DBFS):
-            figure = spectrum.sndr_db(fraction(run.codes), 1.0 / period, band)
-            figures.append(figure)
+        sweeps[mode] = [(dbfs, spectrum.sndr_db(fraction(run.codes), 1.0 / period, band), run)
+                        for run, dbfs in zip([run for run in runs if run.mode == mode], AMPLITUDES_DBFS)]
+    return sweeps
+
+
+def sndr(executable, work, params, parameters, seed, modes):
+    sweeps = sndr_sweeps(executable, work, params, parameters, seed, modes)
+
+    print("# noise on: input noise and quantizer noise are estimates from the parameter file")
+    for mode in modes:
+        for dbfs, figure, _ in sweeps[mode]:
             print(f"# {mode} MHz mode, {dbfs:.1f} dBFS: SNDR {figure:.2f} dB")
-        best, index = spectrum.peak(figures)
-        if index == len(figures) - 1:
+        best, index = spectrum.peak([figure for _, figure, _ in sweeps[mode]])
+        if index == len(sweeps[mode]) - 1:
             print(f"# {mode} MHz mode: the peak is at the largest amplitude tried")
         print(f"sndr{mode}_db = {best:.3f}")
 
@@ -285,8 +308,7 @@ def wander(executable, work, params, parameters, modes):
         for run, level in zip([run for run in runs if run.mode == mode], WANDER_LEVELS_PCT):
             values = fraction(run.codes[-WANDER_RECORD:])
             figure = wander_pct(values)
-            label = f"{'p' if level >= 0 else 'm'}{abs(level):g}".replace(".", "p")
-            print(f"wander{mode}.{label}_pct = {figure:.3f}")
+            print(f"wander{mode}.{level_label(level)}_pct = {figure:.3f}")
 
 
 def wander_pct(values, window=WANDER_WINDOW, final=WANDER_FINAL):
@@ -298,18 +320,103 @@ def wander_pct(values, window=WANDER_WINDOW, final=WANDER_FINAL):
     return 100 * np.abs(averages - target).max()
 
 
+def level_label(level):
+    return f"{'p' if level >= 0 else 'm'}{abs(level):g}".replace(".", "p")
+
+
+def transfer_runs(executable, work, params, parameters, modes, levels=TRANSFER_LEVELS_PCT):
+    """128-period averages (fraction of FS) at each DC level, noise off; {mode: [(level %, average)]}."""
+    runs = []
+    for mode in modes:
+        period = MODES[mode][0]
+        start = DC_TIMING[mode]["points"][1][0]
+        for index, level in enumerate(levels):
+            volts = level / 100 * FULL_SCALE
+            end = start + TRANSFER_RAMP * period
+            cycles = int(round(end / period)) + TRANSFER_SETTLE + TRANSFER_WINDOW
+            runs.append(Run(f"transfer{mode}_{index}", mode, cycles, parameters["trim_code"], params,
+                            points=[(0, 0), (start, 0), (end, volts), (1.0, volts)]))
+    run_all(executable, work, runs)
+
+    results = {}
+    for mode in modes:
+        results[mode] = [(level, float(fraction(run.codes[-TRANSFER_WINDOW:]).mean()))
+                         for run, level in zip([run for run in runs if run.mode == mode], levels)]
+    return results
+
+
+def transfer(executable, work, params, parameters, modes):
+    results = transfer_runs(executable, work, params, parameters, modes)
+    print(f"# noise off; each level ramped in from zero over {TRANSFER_RAMP} periods, settled "
+          f"{TRANSFER_SETTLE}, averaged over {TRANSFER_WINDOW}; averages in fractions of FS")
+    for mode in modes:
+        for level, average in results[mode]:
+            print(f"transfer{mode}.{level_label(level)}_average = {average:.6f}")
+        worst = max(abs(100 * average - level) for level, average in results[mode])
+        print(f"transfer{mode}.error_pct = {worst:.4f}")
+
+
+def window_averages(values, release, window=WAKEUP_WINDOW):
+    """Averages of every window that starts at or after release, each with the periods from
+    release to the end of its last record."""
+    values = np.asarray(values, dtype=float)
+    if not 0 <= release or values.size < release + window:
+        raise ModelError("record too short for a window after release")
+    averages = np.convolve(values[release:], np.ones(window) / window, mode="valid")
+    periods = np.arange(window, window + averages.size)
+    return periods, averages
+
+
+def settle_periods(values, release, first_final, window=WAKEUP_WINDOW, tolerance=WAKEUP_TOLERANCE):
+    """Periods from release to the end of the last window whose average lies outside tolerance of
+    the final value (the mean from first_final to the end), and that final value. As in the wakeup
+    bench, a record that never leaves the tolerance reads one period."""
+    values = np.asarray(values, dtype=float)
+    if not release < first_final < values.size:
+        raise ModelError("final window outside the record")
+    final = values[first_final:].mean()
+    periods, averages = window_averages(values, release, window)
+    outside = np.nonzero(np.abs(averages - final) > tolerance)[0]
+    settled = periods[outside[-1]] if outside.size else 1
+    return int(settled), float(final)
+
+
+def wakeup_run(executable, work, params, parameters, cycles=WAKEUP_CYCLES):
+    """Zero-input wake-up in the 40 MHz mode, noise off; the record in fractions of FS."""
+    if RELEASE != WAKEUP_RELEASE * MODES[WAKEUP_MODE][0]:
+        raise ModelError("release is not on the wake-up record's sample")
+    run = Run("wakeup40", WAKEUP_MODE, cycles, parameters["trim_code"], params)
+    run_all(executable, work, [run])
+    return fraction(run.codes)
+
+
+def wakeup(executable, work, params, parameters):
+    values = wakeup_run(executable, work, params, parameters)
+    periods, final = settle_periods(values, WAKEUP_RELEASE, WAKEUP_FINAL)
+    period = MODES[WAKEUP_MODE][0]
+    print(f"# noise off, zero input, 40 MHz mode; final value over the {values.size - WAKEUP_FINAL} "
+          f"periods after the 2 us mark; {WAKEUP_WINDOW}-period averages within "
+          f"{100 * WAKEUP_TOLERANCE:g}% FS of it")
+    print(f"wakeup40.final = {final:.6f}")
+    print(f"wakeup40.settle_us = {periods * period * 1e6:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", required=True, help="model parameter file")
     parser.add_argument("--sndr", action="store_true", help="peak SNDR in both modes, noise on")
     parser.add_argument("--dc", action="store_true", help="+-50%% FS DC windows, noise off")
     parser.add_argument("--wander", action="store_true", help="32-period wander against input level")
+    parser.add_argument("--transfer", action="store_true",
+                        help="128-period averages from -70 to +70%% FS in 5%% steps, noise off")
+    parser.add_argument("--wakeup", action="store_true",
+                        help="zero-input wake-up in the 40 MHz mode, noise off")
     parser.add_argument("--mode", choices=sorted(MODES), action="append", help="one mode only")
     parser.add_argument("--seed", type=int, help="noise seed (default: SIGNOFF_SEED)")
     parser.add_argument("--work", default="build/model", help="folder for records and logs")
     args = parser.parse_args(argv)
-    if not (args.sndr or args.dc or args.wander):
-        parser.error("ask for --sndr, --dc or --wander")
+    if not (args.sndr or args.dc or args.wander or args.transfer or args.wakeup):
+        parser.error("ask for --sndr, --dc, --wander, --transfer or --wakeup")
 
     seed = args.seed
     if seed is None and os.environ.get("SIGNOFF_SEED", "").strip():
@@ -329,6 +436,10 @@ def main(argv=None):
             dc(executable, work, params, parameters, modes)
         if args.wander:
             wander(executable, work, params, parameters, modes)
+        if args.transfer:
+            transfer(executable, work, params, parameters, modes)
+        if args.wakeup:
+            wakeup(executable, work, params, parameters)
     except (ModelError, dc_correction.CorrectionError, spectrum.SpectrumError) as error:
         print(f"model_run: {error}", file=sys.stderr)
         return 1
