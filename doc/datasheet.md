@@ -1,0 +1,248 @@
+# okaloop datasheet
+
+Okaloop is a second-order continuous-time delta-sigma modulator with a 3-bit flash quantizer on
+SKY130. It converts a 1.25 MHz band at a 40 MHz clock or a 625 kHz band at a 20 MHz clock, with an
+oversampling ratio of 16 and the same noise transfer function in both modes. The modes rest on
+constant-capacitance scaling: in the 20 MHz mode every resistor of the loop doubles and every DAC
+and op-amp current halves while every capacitor stays, so the loop response scales with the clock
+and the power follows it. The output is a 7-bit thermometer code a clock period. The IP needs a
+clock and a reference from outside and holds its loop-filter RC with a 4-bit trim code that the
+system finds from the output code alone.
+
+## Block diagram
+
+```
+           R_in bank            R_12 bank            Rz bank + C2 (trim)
+ inp/inn --/\/\--+--[int1: op-amp, C1 (trim)]--x1--/\/\--+--[int2: op-amp]--x2--+
+                 |                                       |                     |
+              DAC1 (7 push-pull units)                DAC2 (7 units)    [quantizer: ladder from
+                 |                                       |               vrefp to vrefn, 7 comparators,
+                 +-------- bit[6:0] --------+------------+               StrongARM and SR latches]
+                                            |                                  | rising edge
+                       DAC registers <-- DWA rotator <-------------------------+
+                       (falling edge)                                          |
+                                              d[6:0] registers (falling edge) <+--> d[6:0]
+ bias: constant-gm core with start-up and pd; V-to-I for the DAC reference, (vrefp - vrefn)/R_ref; ready
+ start: registers freed on the first falling edge after ready, integrators 9 to 13 periods later
+```
+
+The first integrator sums the input current through R_in and DAC1's current on C1. The second
+integrator takes x1 through R_12, and DAC2's current through Rz in series with C2 gives the direct
+path that compensates the half-period loop delay. The quantizer compares x2 with seven thresholds on
+the rising clock edge. On the falling edge the data-weighted-averaging (DWA) logic rotates the
+thermometer code over the DAC units, and d[6:0] takes the unrotated code in registers of its own.
+Loop coefficients and component values are in Loop coefficients, sections Sweep and Component values
+at 40 MHz.
+
+## Pins
+
+| Pin | Direction | Allowed range | Description |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | supply of the whole IP |
+| vss | supply | 0 V | ground |
+| inp, inn | in, analog | 0.52 to 1.08 V each, common mode 0.8 V | differential input; full scale (FS) is 0.8 V differential, so each pin moves 0.4 V at FS |
+| clk | in, CMOS | 0 to vdd | 40 MHz (half = 0) or 20 MHz (half = 1), 50% duty; the quantizer decides on the rising edge |
+| half | in, CMOS | 0 to vdd | mode: 0 for 40 MHz, 1 for 20 MHz; changed only while pd is high |
+| pd | in, CMOS | 0 to vdd | 1 powers everything down, shorts C1 and C2 and holds d[6:0] low |
+| trim[3:0] | in, CMOS | 0 to vdd | RC trim of C1 and C2, one code for both modes, static; 0.76 to 1.36 of nominal in steps of about 4% |
+| vrefp | in, analog | 1.1 V | upper reference; the quantizer ladder and the DAC reference current hang between vrefp and vrefn |
+| vrefn | in, analog | 0.5 V | lower reference |
+| d[6:0] | out, CMOS | 0 to vdd | thermometer code, valid from the falling edge |
+
+The input range is the one shown on transistors: DC levels to +-70% of FS (xfer40, xfer20). The
+model converts tones up to 0 dBFS. Only vrefp = 1.1 V and vrefn = 0.5 V were simulated. The model
+scales full scale and thresholds with vrefp - vrefn against 0.6 V, and the common mode of the
+input must stay at the references' midpoint, 0.8 V. The digital inputs enter kit inverters
+(sky130_fd_sc_hd__inv_1), and the benches drive clk through two kit clock inverters with 100 ps
+edges.
+
+## Operating conditions
+
+| Condition | Default (typical) | Limits |
+|---|---|---|
+| Process | tt | ss and ff, with res_high_po and MIM capacitors at their high or low corner (RC 0.735 to 1.31 of nominal) |
+| Supply | 1.8 V | 1.62 to 1.98 V |
+| Temperature | 27 C | -40 to 85 C |
+| Clock | 40 MHz, half = 0 | 40 MHz with half = 0, or 20 MHz with half = 1; 50% duty |
+| References | vrefp 1.1 V, vrefn 0.5 V | not varied |
+| Trim code | 6 | 0 to 15, from the calibration below |
+| Input source | 50 Ohm a side, 1 pF a pin to ground | as in the benches |
+| Reference source | 20 Ohm, 20 pF to ground | as in the benches |
+| Output load | one kit buffer input (sky130_fd_sc_hd__buf_1) a bit | as in the benches |
+
+## Modes
+
+The half pin selects the mode. In the 20 MHz mode one of the two parallel branches of each resistor
+bank opens, one of the two cells of each op-amp and one half of each DAC unit lose their current,
+and the comparators' preamp tail halves. The clock must change with half. Both change only while pd
+is high: the integrators are then held at zero, so the loop restarts from a known state with the
+wake-up sequence below. A mode change while running is not covered by any bench.
+
+## Power-down and wake-up
+
+With pd high, the bias core, its start-up and every current are off, C1 and C2 are shorted, and
+d[6:0] is held low. After pd falls:
+
+1. The constant-gm bias starts and the V-to-I loop sets the DAC reference, (vrefp - vrefn)/R_ref.
+   The DACs start with the bias, and their current flows through the integrator shorts.
+2. The bias raises ready once its currents have settled.
+3. On the first falling clock edge after ready, the registers start: d[6:0] and the DACs follow the
+   quantizer, and while the integrators are still held at zero the code is 3 or 4.
+4. A divide-by-four chain frees the integrators 9 to 13 clock periods later.
+
+The clock must run from the release of pd on. The wake-up figures below count from the release of
+pd at zero differential input to the last time a 32-cycle average lies more than 1% of FS from its
+final value. The plot under Plots shows the course.
+
+## Trim calibration
+
+C1 and C2 share one 4-bit code. The kit's RC product spreads from 0.735 (ff, -40 C) to 1.31
+(ss, 85 C) of nominal, and the trim covers 0.76 to 1.36, so the code must be found on each part.
+The product finds it from d[6:0] alone:
+
+1. Apply a DC input of +10% of FS (80 mV differential), set from the references to within about 1%.
+2. For each code from 0 to 15, let the loop settle for 256 periods and read 8192 output codes.
+3. The reading is the variance of the first difference of the output code, in code steps squared. A
+   short RC product makes the loop filter more aggressive and raises it.
+4. Choose the code whose reading lies nearest the target, the reading of the nominal design at code
+   6: 0.754 in the 40 MHz mode (model, nominal parameters, mean of four seeds).
+
+Near the target the reading moves by about 0.1 a code. At zero input the loop sits in an idle pattern
+whose reading barely moves with RC, which is why the stimulus is +10% of FS. On the model
+(`make trim-calibration`, 40 MHz mode, one seed each) the procedure found codes 15, 6 and 0 at RC
+0.735, 1 and 1.31 of nominal, the same codes as the direct RC search. The 20 MHz mode, op-amp gain,
+threshold offsets and DAC mismatch at the corners have not been run through the procedure. The
+reference paper (Saxena, Balagopal and Chen, reconfigurable continuous-time delta-sigma ADCs for
+software-defined and multi-standard radios, Section II-E) takes the same reading at zero input.
+Trim calibration, section Result on the model, gives the readings.
+
+At ss the RC product lies 1.30 to 1.37 of its target, just past the trim's reach at code 0 (1.32).
+
+## Output code
+
+d[6:0] is a thermometer code of n ones (0 to 7), which stands for (2n - 7)/7 of FS, so one code step
+is 2/7 of FS (0.229 V differential). It is taken from the quantizer on the falling edge, half a
+period after the rising edge on which the comparators decided, and holds until the next falling
+edge. The DWA rotates only the DAC units, so d[6:0] keeps its thermometer order. Read it on the
+rising edge. The DC input is the average of (2n - 7)/7 over a window: 128 cycles in the DC figures
+below. A short average wanders even at a constant input, because the code follows a pattern; the
+32-cycle wander is given below.
+
+## Figures
+
+Every transistor figure below comes from the last whole sign-off (`.ci/run` on a clean clone,
+2026-12-20, commit a40e22c). That commit predates the DWA logic, so its clocked runs had the
+thermometer code on the DAC units without rotation. In the Source column, extracted means the
+transistor netlist with the first integrator from its extracted layout and every other block as
+schematic with junction areas and estimated wire loads; schematic means a block bench without the
+first integrator; model means the real-number model. Typical is tt, 1.8 V, 27 C; ss is 1.62 V with
+high resistors and capacitors, ff 1.98 V with low ones. Status says met only where the named run
+shows the figure within its limit at every corner and sample that the row names.
+
+| Figure | Limit | Typical | Worst over corners | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| DC transfer at -70, -35, 0, +35, +70% FS, 40 MHz | 2% FS | 0.58% | typical only | extracted | a40e22c | met |
+| DC transfer at five levels, 20 MHz | 2% FS | 0.58% | typical only | extracted | a40e22c | met |
+| Loop-filter gain, 20 MHz at f against 40 MHz at 2f, fs/64 to fs/2 | 0.5 dB | 0.17 / 0.19 dB (-40 / 85 C) | 0.27 dB (ss, 85 C) | extracted | a40e22c | met |
+| Loop-filter phase, the same comparison | 3 deg | 0.89 / 0.99 deg (-40 / 85 C) | 1.01 deg (ff, 85 C) | extracted | a40e22c | met |
+| DC error at +-50% FS, 128-cycle average, 40 MHz | 2% FS | 0.45% | 0.67% (ss, ff) | extracted | a40e22c | met |
+| DC error at +-50% FS, 20 MHz | 2% FS | 0.22% | 0.67% (ff) | extracted | a40e22c | met |
+| DC error with mismatch, 40 MHz, 5 samples at tt | 2% FS | 0.22 to 1.34% | | extracted | a40e22c | met |
+| DC error with mismatch, 20 MHz, 5 samples at tt | 2% FS | 0.45 to 1.12% | | extracted | a40e22c | met |
+| Integrator swing, 40 MHz | 1 V | 0.74 V | 0.79 V (ff) | extracted | a40e22c | met |
+| Integrator swing, 20 MHz | 1 V | 0.75 V | 0.78 V (ff) | extracted | a40e22c | met |
+| Op-amp 1 phase margin, 40 / 20 MHz | 50 deg | 67.0 / 64.3 deg (85 C) | 62.4 / 59.5 deg (ff, 85 C) | extracted | a40e22c | met |
+| Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.8 / 72.4 deg (85 C) | 68.0 / 66.5 deg (ff, 85 C) | extracted | a40e22c | met |
+| Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 deg (-40 C) | 50.9 deg (ff, 85 C) | extracted | a40e22c | met |
+| Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | schematic | a40e22c | met |
+| Wake-up, 40 MHz, zero input | 2 us | 1.50 / 1.53 us (-40 / 85 C) | 1.70 us (ss, -40 C) | extracted | a40e22c | met |
+| Wake-up, stretch | 1 us | 1.50 / 1.53 us | 1.70 us (ss, -40 C) | extracted | a40e22c | stretch not met |
+| Supply power, 40 MHz | 7 mW | 1.55 mW | typical only | extracted | a40e22c | met |
+| Supply power, 20 MHz | 5 mW | 0.95 mW | typical only | extracted | a40e22c | met |
+| Quantizer thresholds, no mismatch (own row) | 20 mV | 5 mV | 5 mV | schematic | a40e22c | met |
+| Quantizer decision time (own row) | 3 ns | 1.10 ns | 1.88 ns (ss) | schematic | a40e22c | met |
+| Full-scale matching, 30 samples at tt (own row) | 0.33% FS, one sigma | 0.44% | | schematic | a40e22c | not met |
+| DAC driver skew asymmetry (own row) | 100 ps | 34 ps | 42 ps (ss) | schematic | a40e22c | met |
+| Drawn first integrator: DRC, LVS, op-amp 1 margin | 50 deg | | 62.0 deg (ss, -40 C) | extracted | a40e22c | met |
+| Peak SNDR, 40 MHz, at each corner's block-run parameters | 58 dB | | | model | none yet | not shown |
+| Peak SNDR, 20 MHz, the same | 58 dB | | | model | none yet | not shown |
+| Model against extracted transistors, DC averages | 1% FS | | | model and extracted | none yet | not shown |
+| DWA logic bench, reset test, routing and slack | 0 failures, 0 ns | | | logic | none yet | not shown |
+
+On the nominal parameter file, which holds the design values and no corner, the model gives the
+figures below. They come from this branch, not from a sign-off, and stand for no corner.
+
+| Figure | 40 MHz | 20 MHz | Command | CPU |
+|---|---|---|---|---|
+| Peak SNDR, noise on (estimate), seed 1 | 63.3 dB at -1 dBFS | 62.7 dB at -1 dBFS | `make model` | 24.5 s |
+| DC error at +-50% FS, corrected for x1's change | 0.148% FS | 0.146% FS | `make model-dc` | 0.5 s |
+| Wake-up, 32-cycle average within 1% FS, noise off | 1.275 us | | `tools/model_run.py --wakeup` | with the transfer |
+| Largest error of a 128-cycle average from -70 to +70% FS in 5% steps, noise off | 0.31% FS | 0.31% FS | `tools/model_run.py --transfer` | 11.9 s, with the wake-up |
+
+The noise in the model is an estimate from .noise and block runs, because ngspice has no periodic
+noise analysis.
+
+## DC error budget
+
+The 128-cycle average at +-50% of FS carries these terms, at three sigma where random. The
+architecture's first budget assumed fixed return sources and DAC unit mismatch before averaging,
+which put the 20 MHz mode at 2.16% against 2. The design has neither: its DAC units are push-pull,
+and the DWA spreads every unit over every code. The reference terms are taken from the measured
+full-scale chain instead of estimates.
+
+| Term | 40 MHz | 20 MHz | Source |
+|---|---|---|---|
+| Op-amp 1 offset | 0.50 | 0.71 | architecture budget (estimate); no offset bench. The 20 MHz mode runs one op-amp cell. |
+| Reference terms: R_ref against 2 R_in, V-to-I offset, reference copy, DAC units' sum | 0.66 | 0.66 to 0.94 | fullscale bench, 30 samples at tt, 40 MHz: 0.44% of FS one sigma, half of it at +-50% FS (a40e22c). The 20 MHz chain was not sampled; 0.94 assumes its DAC unit term, the largest, grows by the square root of 2 because one half of each unit carries the current. |
+| Common-mode return devices | 0 | 0 | design: push-pull units put the source-sink mismatch into common mode only |
+| DAC unit mismatch | about 0 | about 0 | DWA: every unit carries every code in turn, so unit mismatch averages out over 128 cycles; on the model, units spread by mismatch move the corrected averages by at most 0.005% FS against a bound of 0.039% (`make dwa-bench`, 1.9 s CPU) |
+| Random terms, root-sum-square | 0.83 | 0.97 to 1.17 | |
+| 128-cycle averaging residue | 0.8 | 0.8 | coefficient sweep, ff (architecture budget) |
+| Op-amp 1 finite gain (55 dB), systematic | 0.15 | 0.15 | model, nominal parameters (`make model-dc`) |
+| Total, against 2 | 1.78 | 1.92 to 2.12 | |
+
+The 20 MHz total depends on the one term that has not been sampled in that mode. The transistor
+runs with mismatch read 0.45 to 1.12% over five samples in the 20 MHz mode (a40e22c), which is
+consistent with either end of the range. A full-scale run with 30 samples in the 20 MHz mode would
+settle it.
+
+## 32-cycle wander
+
+A 32-cycle average of the output code moves in steps of 0.89% of FS, and at a constant input the
+code follows a pattern, so the average wanders around its final value even when the loop has
+settled. The table gives the largest distance of a 32-cycle average from the final value (mean of
+the last 512 of 1024 periods, after 256 periods of settling), in % FS, from `make model-wander` on
+the nominal parameters with noise off (9.7 s CPU). At zero input the code runs 3 3 4 4 with
+occasional slips.
+
+| Input, % FS | 0 | +0.1, -0.1 | +1, -1 | +10, -10 | +35, -35 | +50, -50 | +70, -70 |
+|---|---|---|---|---|---|---|---|
+| 40 MHz | 0.95 | 1.00, 1.00 | 1.06, 0.95 | 1.06, 1.06 | 0.95, 1.00 | 0.95, 1.00 | 1.12, 1.06 |
+| 20 MHz | 0.95 | 1.00, 1.00 | 1.06, 1.06 | 1.06, 1.06 | 0.95, 0.95 | 1.00, 1.00 | 1.12, 1.12 |
+
+A system that reads the input from 32 cycles must therefore allow about 1.1% of FS of wander on top
+of the DC error; a 128-cycle average brings it down to the residue in the budget above.
+
+## Plots
+
+`make datasheet-plots LF_RUN=DIR` draws them from an lf_ac run directory, with XFER40_RUN, XFER20_RUN
+and WAKEUP_RUN for the transistor points. The generated Sources of the datasheet's plots, beside
+them, names the run or parameter file behind each one.
+
+The model's output spectrum at the peak SNDR in both modes (nominal parameters, seed 1):
+
+![Output spectra](plots/spectrum.png)
+
+The loop-filter responses of both modes from the input and from the DACs to x2, the 20 MHz mode at f
+over the 40 MHz mode at 2f (lf_ac bench at tt, 1.8 V, 85 C):
+
+![Loop-filter responses](plots/lf_response.png)
+
+The DC transfer, 128-cycle average against input level (model only until xfer runs are given):
+
+![DC transfer](plots/dc_transfer.png)
+
+The wake-up at zero input, 32-cycle average against time from release (model until a wakeup run is
+given):
+
+![Wake-up](plots/wakeup.png)
