@@ -193,13 +193,13 @@ full-scale chain instead of estimates.
 | Term | 40 MHz | 20 MHz | Source |
 |---|---|---|---|
 | Op-amp 1 offset | 0.50 | 0.71 | architecture budget (estimate); no offset bench. The 20 MHz mode runs one op-amp cell. |
-| Reference terms: R_ref against 2 R_in, V-to-I offset, reference copy, DAC units' sum | 0.66 | 0.66 to 0.94 | fullscale bench, 30 samples at tt, 40 MHz: 0.44% of FS one sigma, half of it at +-50% FS (a40e22c). The 20 MHz chain was not sampled; 0.94 assumes its DAC unit term, the largest, grows by the square root of 2 because one half of each unit carries the current. |
+| Reference terms: R_ref against 2 R_in, V-to-I offset, reference copy, DAC units' sum | 0.66 | 0.66 to 0.90 | fullscale bench, 30 samples at tt, 40 MHz: 0.44% of FS one sigma, half of it at +-50% FS (a40e22c). The 20 MHz chain was not sampled. 0.90 assumes that its DAC unit term (0.41% of FS one sigma in the bench's breakdown, the largest) grows by the square root of 2, because one half of each unit carries the current there. |
 | Common-mode return devices | 0 | 0 | design: push-pull units put the source-sink mismatch into common mode only |
 | DAC unit mismatch | about 0 | about 0 | DWA: every unit carries every code in turn, so unit mismatch averages out over 128 cycles; on the model, units spread by mismatch move the corrected averages by at most 0.005% FS against a bound of 0.039% (`make dwa-bench`, 1.9 s CPU) |
-| Random terms, root-sum-square | 0.83 | 0.97 to 1.17 | |
+| Random terms, root-sum-square | 0.83 | 0.97 to 1.15 | |
 | 128-cycle averaging residue | 0.8 | 0.8 | coefficient sweep, ff (architecture budget) |
 | Op-amp 1 finite gain (55 dB), systematic | 0.15 | 0.15 | model, nominal parameters (`make model-dc`) |
-| Total, against 2 | 1.78 | 1.92 to 2.12 | |
+| Total, against 2 | 1.78 | 1.92 to 2.10 | |
 
 The 20 MHz total depends on the one term that has not been sampled in that mode. The transistor
 runs with mismatch read 0.45 to 1.12% over five samples in the 20 MHz mode (a40e22c), which is
