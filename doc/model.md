@@ -61,6 +61,8 @@ At most two simulations run at a time.
 | `--sndr` | a tone at bin 83 of 8192 at -6, -3, -2, -1.5, -1, -0.5 and 0 dBFS in each mode, 320 periods of settling, noise on | sndr40_db, sndr20_db (peak, Hann window, 1.25 MHz and 625 kHz bands) |
 | `--dc` | the DC benches' timing (release at 0.1 us, ramps to +50% and -50% FS, 128-period windows), noise off | dcM.high_average, dcM.high_corrected, the same for low, x1 at each window's ends, dcM.error_pct |
 | `--wander` | 13 DC levels from -70 to +70% FS, 256 periods settled, 1024 recorded, noise off | wanderM.LEVEL_pct |
+| `--transfer` | DC levels from -70 to +70% FS in 5% steps, each ramped in from zero over 16 periods after the DC benches' hold, 4 periods settled, 128 averaged, noise off | transferM.LEVEL_average, transferM.error_pct |
+| `--wakeup` | zero input in the 40 MHz mode, records from 0 to 5.3 us as in the wakeup bench, noise off | wakeup40.final, wakeup40.settle_us (32-period averages alone, no DAC current check) |
 
 The corrected averages use tools/dc_correction.py, which is written to be applied to the transistor
 runs as well. It adds (R_in C1 / T) times x1's change over the window, divided by the window's length
