@@ -527,7 +527,7 @@ def clocked_run(mode, vdd, period, half, register):
         stop = fall[2] + 0.45 * period
     lines += [
         "option reltol=1e-4",
-        f"tran 20p {stop:g}",
+        f"tran 1n {stop:g}",
         f"write clocked{mode}.raw {CLOCKED_VECTORS}",
         "option reltol=1e-3",
         "alter vsar dc = 0",
@@ -590,7 +590,7 @@ def parse_raw(text):
         fields = line.split()
         if len(fields) < 2:
             raise BlockError(f"raw file: bad variable line '{line}'")
-        names.append(fields[1].lower())
+        names.append(raw_name(fields[1].lower()))
     tokens = " ".join(lines[values_at + 1:]).split()
     if len(tokens) != points * (count + 1) or points < 1:
         raise BlockError(f"raw file: expected {points} points of {count} values, found {len(tokens)} fields")
@@ -612,6 +612,17 @@ def parse_raw(text):
     if not np.all(np.isfinite(data)):
         raise BlockError("raw file: a value is not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def raw_name(name):
+    """Names as the control section writes them: branch currents as NAME#branch, noise vectors bare."""
+    match = re.fullmatch(r"i\((.+)\)", name)
+    if match:
+        return f"{match.group(1)}#branch"
+    match = re.fullmatch(r"v\(((?:in|on)oise.*)\)", name)
+    if match:
+        return match.group(1)
+    return name
 
 
 def read_raw(path):
@@ -716,8 +727,18 @@ def small_signal(ac, op, mode):
     return results
 
 
+NOISE_GROUPS = {
+    "R_in resistors": r"^inoise_total_r\.xdut\.xint1\..*\.(rbody|rhead)$",
+    "first integrator's transistors": r"^inoise_total\.m\.xdut\.xint1\..*\.msky130_fd_pr__[np]fet_01v8(_lvt)?$",
+    "DAC1 and its bias": r"^inoise_total\.m\.xdut\.xdac1\..*\.msky130_fd_pr__[np]fet_01v8(_lvt)?$",
+    "bias block": r"^inoise_total[._][mr]\.xdut\.xbias\..*\.(msky130_fd_pr__[np]fet_01v8(_lvt)?|rbody|rhead)$",
+}
+THERMAL = r"^inoise_total_r\.xdut\.xint1\..*\.(rbody|rhead)_thermal$"
+
+
 def band_noise(noise, totals, mode, r_in_sides, kelvin):
-    """Input-referred density averaged over the band, and the poly resistors' share."""
+    """Input-referred density averaged over the band, its main contributors, and the R_in
+    resistors' thermal noise against 4kT(R_in,p + R_in,n)."""
     where = f"noise{mode}"
     density = np.real(vector(noise, "inoise_spectrum", where))
     if density.size < 2:
@@ -725,20 +746,17 @@ def band_noise(noise, totals, mode, r_in_sides, kelvin):
     average = float(np.mean(density ** 2))
     band = MODES[mode][1]
     width = band - band / NOISE_POINTS
-    groups = {"resistors": 0.0, "dac1": 0.0, "opamp1": 0.0}
+    groups = {name: 0.0 for name in NOISE_GROUPS}
+    thermal = 0.0
     for name, values in totals.items():
-        if not name.startswith("inoise_total_"):
-            continue
         power = float(np.real(values[0])) ** 2 / width
-        if re.search(r"\.xint1\.xrin[pn]\..*\.(rbody|rhead)_thermal$", name):
-            groups["resistors"] += power
-        elif ".xdac1." in name and not name.endswith(("_thermal", "_1overf", "_flicker")) is False:
-            groups["dac1"] += power
-        elif ".xint1.xop." in name:
-            groups["opamp1"] += power
+        for group, pattern in NOISE_GROUPS.items():
+            if re.match(pattern, name):
+                groups[group] += power
+        if re.match(THERMAL, name):
+            thermal += power
     expected = 4 * BOLTZMANN * kelvin * sum(r_in_sides)
-    ratio = groups["resistors"] / expected
-    return average, groups, ratio
+    return average, groups, thermal / expected
 
 
 def quantizer_noise(noise, totals, mode):
@@ -1037,9 +1055,9 @@ def block_parameters(directory, trim_code=None, register_delay_value=None, heade
             raise BlockError(f"noise{mode}: the R_in resistors give {ratio:.3f} of 4kT(R_in,p + R_in,n): "
                              "poly resistor noise is missing or wrong")
         parameters[f"noise_input_{mode}"] = average
-        say(f"{mode} MHz noise: {average:.4g} V^2/Hz; R_in resistors {groups['resistors']:.3g}, "
-            f"op-amp 1 {groups['opamp1']:.3g}, DAC1 {groups['dac1']:.3g} V^2/Hz; resistors "
-            f"against 4kTR: {ratio:.3f}")
+        say(f"{mode} MHz noise: {average:.4g} V^2/Hz; " + ", ".join(
+            f"{group} {power:.3g}" for group, power in groups.items()) +
+            f"; R_in thermal against 4kT R_in: {ratio:.3f}")
 
         sigma, gain = quantizer_noise(raw(f"quantizer_noise{mode}.raw"),
                                       raw(f"quantizer_noise{mode}_totals.raw"), mode)
