@@ -392,8 +392,10 @@ def big_fixture(vdd):
     for k in range(7):
         balanced = {0: 1, 1: 1, 2: 1, 6: 0.5}.get(k, 0)
         high = f"{vdd}*({tri(f'v(sel)-{k + 1}')}+{balanced}*u(v(sel)-7.5))"
-        bits.append(f"Bb{k} b{k} bit{k} V = v(force)*({high} - v(bit{k}))")
-        bits.append(f"Bb{k}_b b{k}_b bit{k}_b V = v(force)*({vdd} - {high} - v(bit{k}_b))")
+        # the registers are in reset whenever force is up: bits 0 to 2 high, 3 to 6 low
+        reset = vdd if k < 3 else 0
+        bits.append(f"Bb{k} b{k} bit{k} V = v(force)*({high} - {reset:g})")
+        bits.append(f"Bb{k}_b b{k}_b bit{k}_b V = v(force)*({vdd} - {high} - {vdd - reset:g})")
     drive = []
     steps = [step / 1000 for step in SEARCH_STEPS_MV if step]
     for k in range(7):
@@ -451,6 +453,7 @@ def run_mode(vdd, half):
         f"alter vhold_b dc = {vdd}",
         "alter @vforce[pwl] = [ 0 1 1 1 ]",
         "alter @vsel[pwl] = [ 0 8 1 8 ]",
+        "alter vsel dc = 8",
     ]
 
 
@@ -509,6 +512,8 @@ def clocked_run(mode, vdd, period, half, register):
         f"alter vfix1 dc = $common1_{mode}",
         f"alter vfix2 dc = $common2_{mode}",
         f"alter @vsel[pwl] = [ {code_points()} ]",
+        # the operating point takes the DC value, which an altered PWL does not update
+        "alter vsel dc = 0",
         "alter vsar dc = 1",
     ] + [f"alter vlevel{k} dc = {0.2 * (k - 3):g}" for k in range(7)] + connect_dacs(True)
     if register:
