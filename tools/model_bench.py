@@ -487,7 +487,8 @@ def big_control(vdd, measure_register):
 
 
 def code_points():
-    points = ["0", "0"]
+    # from the run mode's code (sel 8), so the operating point and the first instant agree
+    points = ["0", "8", "0.5n", "8", "1.5n", "0"]
     for code in range(1, 8):
         start = code * CODE_HOLD
         points += [f"{start:g}", f"{code - 1}", f"{start + CODE_RAMP:g}", f"{code}"]
@@ -512,8 +513,6 @@ def clocked_run(mode, vdd, period, half, register):
         f"alter vfix1 dc = $common1_{mode}",
         f"alter vfix2 dc = $common2_{mode}",
         f"alter @vsel[pwl] = [ {code_points()} ]",
-        # the operating point takes the DC value, which an altered PWL does not update
-        "alter vsel dc = 0",
         "alter vsar dc = 1",
     ] + [f"alter vlevel{k} dc = {0.2 * (k - 3):g}" for k in range(7)] + connect_dacs(True)
     if register:
