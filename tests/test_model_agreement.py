@@ -100,3 +100,18 @@ def test_a_nominal_run_without_records_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert model_agreement.main(["40"]) == 1
+
+
+def test_the_header_comes_from_the_run_deck(tmp_path):
+    deck = "* run at tt\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n.param vdd=1.8\n.include cells.spice\nV1 a 0 1\n"
+    (tmp_path / "run.sp").write_text(deck)
+    header = model_agreement.run_header(tmp_path, tmp_path)
+    assert header.read_text() == ".param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
+
+
+def test_a_run_deck_without_a_header_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("title\nV1 a 0 1\n.include cells.spice\n")
+    with pytest.raises(model_agreement.AgreementError):
+        model_agreement.run_header(tmp_path, tmp_path)
+    with pytest.raises(model_agreement.AgreementError):
+        model_agreement.run_header(tmp_path / "missing", tmp_path)

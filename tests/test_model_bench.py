@@ -291,9 +291,12 @@ def test_garbled_file_fails(tmp_path):
 # decks
 
 def test_variants_keep_the_instance_order():
+    # the logic and the registers are left out, every other instance keeps its place
     original = model_bench.subckt_lines(ROOT / "spice" / "okaloop.spice", "okaloop")
     variant = model_bench.okaloop_variant(ROOT / "spice" / "okaloop.spice")
-    assert [line.split()[0] for line in original[1:]] == [line.split()[0] for line in variant[1:]]
+    kept = [line.split()[0] for line in original[1:] if line.split()[0] not in ("Xlogic", "Xretime")]
+    assert [line.split()[0] for line in variant[1:] if not line.startswith("Rheld_")] == kept
+    assert sum(line.startswith("Rheld_") for line in variant) == 21
     original = model_bench.subckt_lines(ROOT / "spice" / "quantizer.spice", "quantizer")
     variant = model_bench.quantizer_variant(ROOT / "spice" / "quantizer.spice")
     assert [line.split()[0] for line in original[1:]] == [line.split()[0] for line in variant[1:]]

@@ -18,6 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import dc_correction  # noqa: E402
+import model_bench  # noqa: E402
 import model_run  # noqa: E402
 
 # the DC benches' windows (records) and where x1 is read (see benches/dc40.sp and dc20.sp)
@@ -78,6 +79,21 @@ def read_codes(path):
     return values
 
 
+def run_header(directory, blocks):
+    """The corner's header: signoff writes none for a deck's post script, so it is taken from the
+    run's own deck, which starts with it and then includes the cells."""
+    try:
+        lines = (Path(directory) / "run.sp").read_text().splitlines()
+    except OSError:
+        raise AgreementError(f"no run deck in {directory}") from None
+    ends = [index for index, line in enumerate(lines) if line.strip() == ".include cells.spice"]
+    if not ends or not any(line.startswith(".temp") for line in lines[:ends[0]]):
+        raise AgreementError(f"{directory}/run.sp does not start with a corner header")
+    header = Path(blocks) / "header.spice"
+    header.write_text("\n".join(lines[1:ends[0]]) + "\n")
+    return header
+
+
 def transistor_readings(figures, values, mode):
     """Corrected window averages of the transistor run, by window name."""
     period, _, _ = model_run.MODES[mode]
@@ -132,20 +148,23 @@ def main(argv=None):
     directory = Path(directory)
 
     try:
-        import model_bench
         figures = read_figures(directory / "run.log", RUN_FIGURES)
         values = read_codes(directory / "codes.txt")
         transistors = transistor_readings(figures, values, args.mode)
 
         blocks = directory / "blocks"
+        blocks.mkdir(exist_ok=True)
+        header = run_header(directory, blocks)
         parameters = model_bench.block_parameters(
-            blocks, trim_code=int(figures["trim_code"]),
-            register_delay=figures["register_delay_ns"] * 1e-9)
+            blocks, header=header, netlist=directory / "cells.spice",
+            trim_code=int(figures["trim_code"]),
+            register_delay_value=figures["register_delay_ns"] * 1e-9, noise=False)
         params = blocks / "model.params"
-        model_bench.write_parameters(params, parameters)
+        model_bench.write_parameters(params, parameters, parameters["_notes"])
         model = model_readings(params, args.mode, blocks / "model")
         difference = worst_difference_pct(transistors, model)
-    except (AgreementError, model_run.ModelError, dc_correction.CorrectionError) as error:
+    except (AgreementError, model_bench.BlockError, model_run.ModelError,
+            dc_correction.CorrectionError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1
 

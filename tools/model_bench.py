@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Block runs that give the real-number model its parameters, at one corner and mismatch sample.
 
-One ngspice deck holds the modulator as spice/okaloop.spice instantiates it, with the same
-instances in the same order behind the same fixture instances as benches/modulator.inc, so each
-device draws the same mismatch as in the transistor benches. Only nets between blocks are rewired
-to bench sources, ammeters and DC feedback (elements that draw no mismatch). The script writes
-$SIGNOFF_DIR/model.params and runs the model on it.
+Three ngspice decks: a small one with the trim replica of benches/trim.inc, the bias start for the
+ready delay and the quantizer's noise; the block deck with the modulator's analog blocks as
+spice/okaloop.spice instantiates them, nets between blocks rewired to bench sources, ammeters and
+DC feedback, for the resistors, capacitors, op-amps, DAC units and input noise; and a clocked deck
+with the quantizer alone for its thresholds and the registers for their delay. The logic and the
+registers are left out of the block deck, so devices after them draw other mismatch than in the
+transistor benches: a mismatch sample here is a sample of the same spread, not the same devices.
+The script writes $SIGNOFF_DIR/model.params and runs the model on it.
 """
 
 import argparse
@@ -54,7 +57,7 @@ SEARCH_STEPS_MV = [64, 32, 16, 8, 4, 2, 0]
 FEEDBACK_HENRY = 1e6
 
 # noise: points over the band, and the quantizer's sweep (the sum nodes' pole is near 1 GHz)
-NOISE_POINTS = 40
+NOISE_POINTS = 10
 QUANTIZER_NOISE_SWEEP = "dec 10 1meg 100g"
 
 # frequencies: resistors and capacitors from AC at 100 kHz, op-amp DC gain at 1 kHz, and the
@@ -169,6 +172,10 @@ def okaloop_variant(path):
     seen = set()
     for line in lines[1:]:
         name = line.split()[0]
+        # the logic and the registers act only in clocked runs; the DAC bits are forced here, and
+        # the nets they drove are held by 1 GOhm so that no node floats
+        if name in ("Xlogic", "Xretime"):
+            continue
         if name in OKALOOP_RENAMES:
             line = rename_nodes(line, OKALOOP_RENAMES[name], path)
             seen.add(name)
@@ -182,6 +189,8 @@ def okaloop_variant(path):
     missing = set(OKALOOP_RENAMES) - seen
     if missing:
         raise BlockError(f"{path}: instances not found: {', '.join(sorted(missing))}")
+    held = [f"d{k}" for k in range(7)] + BITS
+    out[-1:-1] = [f"Rheld_{net} {net} vss 1e9" for net in held]
     return out
 
 
@@ -258,18 +267,15 @@ def small_deck(header, netlist, vdd, search):
     if search:
         lines.append(control_part.replace(".control", ""))
     lines += [f"tran 1n {READY_STOP:g}", "write ready.raw v(bias_pd) v(ready)"]
-    plots = 0
     for mode, (period, band, half) in MODES.items():
         lines += [
             f"alter vhalf dc = {half * vdd}",
             f"alter vhalf_b dc = {(1 - half) * vdd}",
             f"noise v(xq.xcomparator3.sump,xq.xcomparator3.sumn) vx2 {QUANTIZER_NOISE_SWEEP} 1",
-            f"setplot noise{plots + 1}",
-            f"write quantizer_noise{mode}.raw inoise_spectrum onoise_spectrum",
-            f"setplot noise{plots + 2}",
             f"write quantizer_noise{mode}_totals.raw",
+            "setplot previous",
+            f"write quantizer_noise{mode}.raw inoise_spectrum onoise_spectrum",
         ]
-        plots += 2
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -287,16 +293,17 @@ LEVEL_RAMP = 0.5e-9
 DC_FEEDBACK_OHM = 100e3
 
 
-def big_deck(header, netlist, vdd, trim_code, measure_register):
+def big_deck(header, netlist, vdd, trim_code, measure_register, noise=True):
     spice = ROOT / "spice"
     netlist_part, _ = trim_netlist()
     lines = ["okaloop block runs for the real-number model (deck written by tools/model_bench.py)"]
-    lines += includes(header, netlist, ["bias", "opamp", "integrator2", "quantizer", "dac", "retiming"])
+    lines += includes(header, netlist, ["bias", "opamp", "integrator2", "quantizer", "dac", "retiming",
+                                      "modulator_logic"])
     lines += quantizer_variant(spice / "quantizer.spice")
     lines += okaloop_variant(spice / "okaloop.spice")
     # instances in the order of benches/modulator.inc: trim replica, clock, modulator
     lines += [f".param trim={trim_code}", netlist_part, big_fixture(vdd),
-              big_control(vdd, measure_register), ".end"]
+              big_control(vdd, measure_register, noise), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -390,12 +397,13 @@ def tri(x):
 def big_fixture(vdd):
     bits = []
     for k in range(7):
+        # sel 8 and sel 9: two balanced codes, each with one unit at mid-rail (6, then 0)
         balanced = {0: 1, 1: 1, 2: 1, 6: 0.5}.get(k, 0)
-        high = f"{vdd}*({tri(f'v(sel)-{k + 1}')}+{balanced}*u(v(sel)-7.5))"
-        # the registers are in reset whenever force is up: bits 0 to 2 high, 3 to 6 low
-        reset = vdd if k < 3 else 0
-        bits.append(f"Bb{k} b{k} bit{k} V = v(force)*({high} - {reset:g})")
-        bits.append(f"Bb{k}_b b{k}_b bit{k}_b V = v(force)*({vdd} - {high} - {vdd - reset:g})")
+        other = {0: 0.5, 4: 1, 5: 1, 6: 1}.get(k, 0)
+        high = (f"{vdd}*({tri(f'v(sel)-{k + 1}')}+{balanced}*u(v(sel)-7.5)*u(8.5-v(sel))"
+                f"+{other}*u(v(sel)-8.5))")
+        bits.append(f"Bb{k} b{k} 0 V = {high}")
+        bits.append(f"Bb{k}_b b{k}_b 0 V = {vdd} - {high}")
     drive = []
     steps = [step / 1000 for step in SEARCH_STEPS_MV if step]
     for k in range(7):
@@ -457,9 +465,8 @@ def run_mode(vdd, half):
     ]
 
 
-def big_control(vdd, measure_register):
+def big_control(vdd, measure_register, noise=True):
     lines = [".control", "set num_threads=1", "set filetype=ascii"]
-    plots = 0
     for mode, (period, band, half) in MODES.items():
         lines += [f"* {mode} MHz mode: operating point, small-signal response and input noise"]
         lines += run_mode(vdd, half)
@@ -470,20 +477,41 @@ def big_control(vdd, measure_register):
             "let common2 = (v(vg2p) + v(vg2n))/2",
             f"set common1_{mode} = \"$&common1\"",
             f"set common2_{mode} = \"$&common2\"",
-            "ac dec 20 1k 1g",
+        ] + unit_lines(mode, range(6)) + [
+            # unit 6 sits at mid-rail in that code; the AC analysis runs at the other code
+            "alter vsel dc = 9",
+            "ac dec 5 1k 1g",
+        ] + unit_lines(mode, [6]) + [
+            "alter vsel dc = 8",
             f"write ac{mode}.raw {OP_VECTORS}",
-            f"noise v(x1p,x1n) vin lin {NOISE_POINTS} {band / NOISE_POINTS:g} {band:g} 1",
-            f"setplot noise{plots + 1}",
-            f"write noise{mode}.raw inoise_spectrum onoise_spectrum",
-            f"setplot noise{plots + 2}",
-            f"write noise{mode}_totals.raw",
         ]
-        plots += 2
-    lines.append(f"save {CLOCKED_VECTORS}")
-    for mode, (period, band, half) in MODES.items():
-        lines += clocked_run(mode, vdd, period, half, measure_register and mode == "40")
+        if noise:
+            lines += [
+                f"noise v(x1p,x1n) vin lin {NOISE_POINTS} {band / NOISE_POINTS:g} {band:g} 1",
+                # plots are numbered across analyses: the totals are current, the spectra before them
+                f"write noise{mode}_totals.raw",
+                "setplot previous",
+                f"write noise{mode}.raw inoise_spectrum onoise_spectrum",
+            ]
     lines += ["quit", ".endc"]
     return "\n".join(lines)
+
+
+def unit_lines(mode, units=range(7)):
+    """Each DAC unit's per-side current from its cells at the operating point: half the sum of its
+    source and sink cells, which a switch hands to one side or the other. A unit whose bit sits at
+    mid-rail reads about 5% low, so unit 6 is read at a second balanced code."""
+    lines = []
+    for dac in "12":
+        for k in units:
+            cells = [f"abs(@m.xdut.xdac{dac}.xu{k}.x{cell}.msky130_fd_pr__{kind}[id])"
+                     for cell, kind in (("pa1", "pfet_01v8_lvt"), ("pa2", "pfet_01v8_lvt"),
+                                        ("pb1", "pfet_01v8_lvt"), ("pb2", "pfet_01v8_lvt"),
+                                        ("na1", "nfet_01v8"), ("na2", "nfet_01v8"),
+                                        ("nb1", "nfet_01v8"), ("nb2", "nfet_01v8"))]
+            lines.append(f"let unit = ({' + '.join(cells)}) / 2")
+            lines.append(f'echo "dac{dac}_unit{k}_{mode} = $&unit"')
+    return lines
 
 
 def code_points():
@@ -543,6 +571,135 @@ def clocked_run(mode, vdd, period, half, register):
     ] + [f"alter vlevel{k} dc = 0" for k in range(7)] + connect_dacs(False)
     return lines
 
+
+
+# The clocked deck: the quantizer alone, each comparator at x2's common mode from the block deck
+# plus its own successive-approximation level, and the retiming registers with their bit-line
+# loads for the register delay. The comparators draw their own mismatch here, not the modulator
+# benches' (the draws follow the order of instantiation), which is a sample of the same spread.
+CLOCKED_FIXTURE = """
+Vdd vdd 0 {vdd}
+Vfixture fixture 0 {vdd}
+Vrefp vrefp 0 1.1
+Vrefn vrefn 0 0.5
+Vclock clock_source 0 pulse(0 0 1u 100p 100p 12.4n 25n)
+Xclock1 clock_source 0 0 fixture fixture clock_b sky130_fd_sc_hd__clkinv_2
+Xclock2 clock_b 0 0 fixture fixture clk sky130_fd_sc_hd__clkinv_2
+Vhalf half 0 0
+Vhalf_b half_b 0 {vdd}
+Vqpd qpd 0 pwl(0 {vdd} 1 {vdd})
+Vqpd_b qpd_b 0 pwl(0 0 1 0)
+Iquant vdd quantbias 10u
+Vx2p x2p 0 0.8
+Vx2n x2n 0 0.8
+Xq c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n c6p c6n x2p x2n vrefp vrefn clk
++ q0 q1 q2 q3 q4 q5 q6 quantbias half half_b qpd qpd_b vdd 0 quantizer_split
+* each decision drives a register input, as the logic's inputs load it in the modulator
+Xload0 clk q0 qpd_b 0 0 vdd vdd state0 sky130_fd_sc_hd__dfrtn_1
+Xload1 clk q1 qpd_b 0 0 vdd vdd state1 sky130_fd_sc_hd__dfrtn_1
+Xload2 clk q2 qpd_b 0 0 vdd vdd state2 sky130_fd_sc_hd__dfrtn_1
+Xload3 clk q3 qpd_b 0 0 vdd vdd state3 sky130_fd_sc_hd__dfrtn_1
+Xload4 clk q4 qpd_b 0 0 vdd vdd state4 sky130_fd_sc_hd__dfrtn_1
+Xload5 clk q5 qpd_b 0 0 vdd vdd state5 sky130_fd_sc_hd__dfrtn_1
+Xload6 clk q6 qpd_b 0 0 vdd vdd state6 sky130_fd_sc_hd__dfrtn_1
+
+* registers and drivers: units 3 and 4 rise after edges 1 and 2 and fall after edges 3 and 4,
+* each bit line loaded by the switch gates of two DACs
+Vrun run 0 pwl(0 0 1 0)
+Vu3 u3 0 pwl(0 0 {u_on1} 0 {u_on1r} {vdd} {u_off1} {vdd} {u_off1r} 0)
+Vu4 u4 0 pwl(0 0 {u_on2} 0 {u_on2r} {vdd} {u_off2} {vdd} {u_off2r} 0)
+Xret 0 0 0 u3 u4 0 0 clk run bit0 bit1 bit2 bit3 bit4 bit5 bit6
++ bit0_b bit1_b bit2_b bit3_b bit4_b bit5_b bit6_b vdd 0 retiming
+Cb0 bit0 0 20f
+Cb1 bit1 0 20f
+Cb2 bit2 0 20f
+Cb3 bit3 0 20f
+Cb4 bit4 0 20f
+Cb5 bit5 0 20f
+Cb6 bit6 0 20f
+Cc0 bit0_b 0 20f
+Cc1 bit1_b 0 20f
+Cc2 bit2_b 0 20f
+Cc3 bit3_b 0 20f
+Cc4 bit4_b 0 20f
+Cc5 bit5_b 0 20f
+Cc6 bit6_b 0 20f
+
+Vperiod period 0 25n
+Vsar sar 0 1
+Vstep step 0 0
+{comparator_drive}
+"""
+
+
+def clocked_fixture(vdd):
+    text = big_fixture(vdd)
+    drive = text[text.index("Bh0_0"):].rstrip()
+    period = MODES["40"][0]
+    edge = lambda j: FIRST_EDGE + j * period + LEVEL_DELAY
+    values = {"u_on1": edge(1), "u_on1r": edge(1) + 0.1e-9, "u_off1": edge(3), "u_off1r": edge(3) + 0.1e-9,
+              "u_on2": edge(2), "u_on2r": edge(2) + 0.1e-9, "u_off2": edge(4), "u_off2r": edge(4) + 0.1e-9}
+    fixture = CLOCKED_FIXTURE.replace("{comparator_drive}", drive)
+    for key, value in values.items():
+        fixture = fixture.replace("{" + key + "}", f"{value:g}")
+    return fixture.replace("{vdd}", f"{vdd:g}")
+
+
+CLOCKED_SAVE = (f"v(clk) {DECISION_VECTORS} {LEVEL_VECTORS} v(bit3) v(bit4)")
+
+
+def clocked_deck(header, netlist, vdd, commons):
+    """Threshold searches in both modes and, in the 40 MHz mode, the register delay."""
+    lines = ["okaloop quantizer thresholds and register delay (deck written by tools/model_bench.py)"]
+    lines += includes(header, netlist, ["quantizer", "retiming"])
+    lines += quantizer_variant(ROOT / "spice" / "quantizer.spice")
+    lines += [clocked_fixture(vdd), ".control", "set num_threads=1", "set filetype=ascii",
+              "option klu", "option bypass=1",
+              "* the latch input nodes need reltol 1e-4 to resolve a 1 mV overdrive",
+              "option reltol=1e-4", f"save {CLOCKED_SAVE}"]
+    for mode, (period, band, half) in MODES.items():
+        high = period / 2 - 100e-12
+        edges = len(SEARCH_STEPS_MV)
+        stop = FIRST_EDGE + (edges - 1) * period + high
+        lines += [
+            f"* {mode} MHz mode",
+            f"alter vhalf dc = {half * vdd:g}",
+            f"alter vhalf_b dc = {(1 - half) * vdd:g}",
+            f"alter vx2p dc = {commons[mode]:.6f}",
+            f"alter vx2n dc = {commons[mode]:.6f}",
+            f"alter vperiod dc = {period:g}",
+            f"alter @vclock[pulse] = [ 0 {vdd:g} {FIRST_EDGE:g} 100p 100p {high:g} {period:g} ]",
+            f"alter @vqpd[pwl] = [ 0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 0.1e-9:g} 0 ]",
+            f"alter @vqpd_b[pwl] = [ 0 0 {RELEASE:g} 0 {RELEASE + 0.1e-9:g} {vdd:g} ]",
+            f"alter @vrun[pwl] = [ 0 0 {RELEASE:g} 0 {RELEASE + 0.1e-9:g} {vdd:g} ]",
+        ] + [f"alter vlevel{k} dc = {0.2 * (k - 3):g}" for k in range(7)] + [
+            f"tran 1n {stop:g}",
+            f"write clocked{mode}.raw {CLOCKED_SAVE}",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def register_delay_bits(clocked, vdd):
+    """Falling clk to the DAC bit lines' crossings, units 3 and 4 rising and falling."""
+    where = "clocked40"
+    period = MODES["40"][0]
+    high = period / 2 - 100e-12
+    time = np.real(vector(clocked, "time", where))
+    clock = np.real(vector(clocked, "v(clk)", where))
+    delays = []
+    for name, on, off in (("v(bit3)", 1, 3), ("v(bit4)", 2, 4)):
+        bit = np.real(vector(clocked, name, where))
+        for edge, rising in ((on, True), (off, False)):
+            nominal = FIRST_EDGE + edge * period + high
+            fall = crossing(time, clock, vdd / 2, nominal - 1e-9, False)
+            if fall is None or fall > nominal + 1e-9:
+                raise BlockError(f"{where}: no falling clock edge near {nominal:g} s")
+            cross = crossing(time, bit, vdd / 2, fall, rising)
+            if cross is None or cross - fall > period / 2:
+                raise BlockError(f"{where}: {name} does not follow its register after {fall:g} s")
+            delays.append(cross - fall)
+    return float(np.mean(delays)), delays
 
 # ---------------------------------------------------------------------------------------------
 # running ngspice
@@ -934,8 +1091,11 @@ def check_parameters(parameters):
         for amp in ["opamp1", "opamp2"]:
             check_range(f"{amp}_gain_{mode}", parameters[f"{amp}_gain_{mode}"], *RANGES["opamp_gain"])
             check_range(f"{amp}_gbw_{mode}", parameters[f"{amp}_gbw_{mode}"], *RANGES["opamp_gbw"])
-        for key in ["opamp1_offset", "noise_input", "noise_quantizer"]:
-            check_range(f"{key}_{mode}", parameters[f"{key}_{mode}"], *RANGES[key])
+        check_range(f"opamp1_offset_{mode}", parameters[f"opamp1_offset_{mode}"], *RANGES["opamp1_offset"])
+        for key in ["noise_input", "noise_quantizer"]:
+            # 0 where the caller asked for no noise
+            if parameters[f"{key}_{mode}"] != 0:
+                check_range(f"{key}_{mode}", parameters[f"{key}_{mode}"], *RANGES[key])
         for dac in ["dac1", "dac2"]:
             values = parameters[f"{dac}_units_{mode}"]
             if len(values) != 7:
@@ -1007,11 +1167,12 @@ def temperature(header_text):
 
 
 def block_parameters(directory, trim_code=None, register_delay_value=None, header=None,
-                     netlist=None, corner=None, sample=None, log=None):
+                     netlist=None, corner=None, sample=None, log=None, noise=True):
     """Run the block decks in directory at the header's corner and sample; the parameters.
 
     header and netlist default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A DC bench that has
-    run its transistors passes its trim code and register delay, which are then not measured."""
+    run its transistors passes its trim code and register delay, which are then not measured,
+    and asks for no noise: its model runs without noise, so both noise figures are written as 0."""
     directory = Path(directory).resolve()
     header = Path(header or os.environ.get("SIGNOFF_HEADER", directory / "header.spice")).resolve()
     netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", directory / "cells.spice")).resolve()
@@ -1029,8 +1190,18 @@ def block_parameters(directory, trim_code=None, register_delay_value=None, heade
         trim_code = int(log_value(small_log, "trim_code"))
         notes.append(f"trim search on the replica: RC {log_value(small_log, 'trim_rc_ns'):.4g} ns at code 6")
     big_log, big_cpu = run_ngspice(directory, "model_blocks",
-                                   big_deck(header, netlist, vdd, trim_code, register_delay_value is None))
-    say(f"CPU: {small_cpu:.1f} s small deck, {big_cpu:.1f} s block deck")
+                                   big_deck(header, netlist, vdd, trim_code, register_delay_value is None,
+                                            noise))
+    commons = {}
+    for mode in MODES:
+        op = read_raw(directory / f"op{mode}.raw")
+        commons[mode] = float(np.real(vector(op, "v(x2p)", f"op{mode}")[0]
+                                      + vector(op, "v(x2n)", f"op{mode}")[0])) / 2
+    clocked_log, clocked_cpu = run_ngspice(directory, "model_clocked",
+                                           clocked_deck(header, netlist, vdd, commons))
+    say(f"CPU: {small_cpu:.1f} s small deck, {big_cpu:.1f} s block deck, "
+        f"{clocked_cpu:.1f} s clocked deck; x2 common mode {commons['40']:.4f} V (40 MHz), "
+        f"{commons['20']:.4f} V (20 MHz)")
 
     parameters = {"corner": corner or os.environ.get("SIGNOFF_CORNER", "unknown"),
                   "sample": str(sample if sample is not None else (os.environ.get("SIGNOFF_SEED") or 0)),
@@ -1053,40 +1224,45 @@ def block_parameters(directory, trim_code=None, register_delay_value=None, heade
             f"Rz {figures['r_z_sides']}, C1 {figures['c1_sides']}, C2 {figures['c2_sides']}, "
             f"x1 at DC {figures['x1_dc']:.4g} V")
 
-        average, groups, ratio = band_noise(raw(f"noise{mode}.raw"), raw(f"noise{mode}_totals.raw"),
-                                            mode, figures["r_in_sides"], kelvin)
-        if not 0.7 < ratio < 1.3:
-            raise BlockError(f"noise{mode}: the R_in resistors give {ratio:.3f} of 4kT(R_in,p + R_in,n): "
-                             "poly resistor noise is missing or wrong")
-        parameters[f"noise_input_{mode}"] = average
-        say(f"{mode} MHz noise: {average:.4g} V^2/Hz; " + ", ".join(
-            f"{group} {power:.3g}" for group, power in groups.items()) +
-            f"; R_in thermal against 4kT R_in: {ratio:.3f}")
+        if not noise:
+            parameters[f"noise_input_{mode}"] = 0.0
+            parameters[f"noise_quantizer_{mode}"] = 0.0
+        if noise:
+            average, groups, ratio = band_noise(raw(f"noise{mode}.raw"), raw(f"noise{mode}_totals.raw"),
+                                                mode, figures["r_in_sides"], kelvin)
+            if not 0.7 < ratio < 1.3:
+                raise BlockError(f"noise{mode}: the R_in resistors give {ratio:.3f} of 4kT(R_in,p + R_in,n): "
+                                 "poly resistor noise is missing or wrong")
+            parameters[f"noise_input_{mode}"] = average
+            say(f"{mode} MHz noise: {average:.4g} V^2/Hz; " + ", ".join(
+                f"{group} {power:.3g}" for group, power in groups.items()) +
+                f"; R_in thermal against 4kT R_in: {ratio:.3f}")
 
-        sigma, gain = quantizer_noise(raw(f"quantizer_noise{mode}.raw"),
-                                      raw(f"quantizer_noise{mode}_totals.raw"), mode)
-        parameters[f"noise_quantizer_{mode}"] = sigma
-        say(f"{mode} MHz quantizer noise: {sigma * 1e3:.3f} mV rms at x2 (sum-node gain {gain:.3f})")
+            sigma, gain = quantizer_noise(raw(f"quantizer_noise{mode}.raw"),
+                                          raw(f"quantizer_noise{mode}_totals.raw"), mode)
+            parameters[f"noise_quantizer_{mode}"] = sigma
+            say(f"{mode} MHz quantizer noise: {sigma * 1e3:.3f} mV rms at x2 (sum-node gain {gain:.3f})")
 
         clocked = raw(f"clocked{mode}.raw")
-        units = dac_units(clocked, mode)
-        parameters[f"dac1_units_{mode}"] = units["dac1"]
-        parameters[f"dac2_units_{mode}"] = units["dac2"]
+        for dac in "12":
+            parameters[f"dac{dac}_units_{mode}"] = [log_value(big_log, f"dac{dac}_unit{k}_{mode}")
+                                                    for k in range(7)]
         levels, widths = thresholds(clocked, mode, vdd)
         parameters[f"thresholds_{mode}"] = levels
         say(f"{mode} MHz threshold brackets (mV): " + " ".join(f"{w * 1e3:.2f}" for w in widths))
         if mode == "40" and register_delay_value is None:
-            delay, rise, fall = register_delay(clocked, vdd)
+            delay, delays = register_delay_bits(clocked, vdd)
             parameters["register_delay"] = delay
-            say(f"register delay: {rise * 1e9:.3f} ns to code 7, {fall * 1e9:.3f} ns to code 0")
+            say("register delay, falling clk to bit lines 3 and 4 rising and falling (ns): "
+                + " ".join(f"{value * 1e9:.3f}" for value in delays))
     if register_delay_value is not None:
         parameters["register_delay"] = float(register_delay_value)
         notes.append("register delay given by the caller")
     parameters["ready_delay"] = ready_delay(raw("ready.raw"), vdd)
-    notes.append(f"block runs: {small_cpu:.1f} s and {big_cpu:.1f} s of CPU")
+    notes.append(f"block runs: {small_cpu:.1f} s, {big_cpu:.1f} s and {clocked_cpu:.1f} s of CPU")
     check_parameters(parameters)
     parameters["_notes"] = notes
-    parameters["_cpu"] = small_cpu + big_cpu
+    parameters["_cpu"] = small_cpu + big_cpu + clocked_cpu
     return parameters
 
 
@@ -1117,13 +1293,16 @@ def main(argv=None):
         print(f"model_bench: {runner} does not exist yet; the parameters are written, no SNDR",
               file=sys.stderr)
         return 1
-    result = subprocess.run([sys.executable, str(runner), str(path), "--sndr"],
+    # the nominal run has no seed of its own; its noise takes seed 1
+    seed = (os.environ.get("SIGNOFF_SEED") or "").strip() or "1"
+    result = subprocess.run([sys.executable, str(runner), "--params", str(path), "--sndr",
+                             "--seed", seed, "--work", str(Path(directory) / "model")],
                             capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     figures = [line for line in result.stdout.splitlines()
                if re.match(r"^sndr(40|20)_db = ", line)]
     for line in result.stdout.splitlines():
-        print(line if line in figures else f"# {line}")
+        print(line if line in figures or line.startswith("#") else f"# {line}")
     if result.returncode != 0:
         print(f"model_bench: tools/model_run.py exited with {result.returncode}", file=sys.stderr)
         return 1
