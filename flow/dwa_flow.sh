@@ -10,7 +10,8 @@ results=$work/results/sky130hd/modulator_logic/base
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 rm -rf "$work"
 mkdir -p "$work"
-export TMPDIR=/tmp PROJECT_ROOT="$root" NUM_CORES=2
+# one core, as every bench of a sign-off gets
+export TMPDIR=/tmp PROJECT_ROOT="$root" NUM_CORES=1
 
 # synthesis, floorplan, place, CTS, route, finish
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish \
