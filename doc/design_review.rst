@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before circuit work by reviewers who had only the requirements and the plan.
 They worked concrete cases through it by hand and with a small sampled-data loop model, and no
 circuit was simulated at that stage. A second review of the plan added the cases S1 to S4, and the review of the first cut (every block
-as transistors, working at typical) added C1 to C14.
+as transistors, working at typical) added C1 to C14; the model and the logic's runs added M1 and M2.
 The table keeps each finding, its fix and the bench or run that covers it. The status column gives
-the state in the whole sign-off of 2026-12-20 (commit a40e22c), or says that the cover arrives with the model or the
-logic.
+the state in the whole sign-off of 2026-12-20 (commit 9865527), which had the model and the DWA
+logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,8 @@ logic.
      - high
      - Full scale is defined once as 0.8 V differential, and the loop coefficients carry rho = 8/7.
      - coefficient sweep with the real thresholds; lf rows; model SNDR rows
-     - sweep and lf_ac run now; model rows pending
+     - lf rows met; model SNDR 60.5 and 61.6 dB at tt without mismatch, under 58 dB on 5 of 14
+       samples at 40 MHz with the comparators' offsets (pending, see M1)
    * - R2
      - x2 swings to 1.4 V between samples at tt and 2.0 to 2.4 V at ff for inputs of 50% of full
        scale, so op-amp 2 clips and the delay compensation is lost.
@@ -72,7 +73,8 @@ logic.
        its time limit. The final value must lie within 1% of zero and codes 3 and 4 must each fill a
        quarter of that record.
      - wakeup row; the model prints the wander against input level
-     - wakeup met at every corner and temperature; model print-out pending
+     - model prints the wander (0.95 to 1.12% of FS, Datasheet, section 32-cycle wander); wakeup
+       missed at ss with the DWA logic (see M2)
    * - R7
      - Power-down release frees C1 and C2 about 0.3 us before the DAC current exists, so the start
        state is random.
@@ -104,7 +106,8 @@ logic.
      - medium
      - 1 ns is budgeted. The sweep carries it in both modes and k0 is chosen with it.
      - coefficient sweep; model SNDR rows; lf rows
-     - sweep runs; model pending
+     - the model carries each corner's register delay from the block runs (0.42 ns at tt, 0.76 ns
+       at ss) and the DC benches hand it their own
    * - R11
      - R_ref had no switch, so the input gate's resistance entered the full scale.
      - medium
@@ -118,15 +121,16 @@ logic.
      - Each bench's CPU time is measured and set as its minutes. Faults aim at short rows held at
        one corner. The long transistor spectrum is a make target.
      - CI duration in each landing's log
-     - runs
+     - 87.5 minutes on 8 cores, about 640 CPU minutes, with the model and the logic; the DWA logic nearly
+       doubles each clocked run
    * - S1
      - The trim calibration by the variance of the output's first difference at zero input cannot
        see the RC error, because the code alternates 3 and 4 for RC factors from 0.735 to 1.31.
      - high
-     - Not built yet. The calibration must use a stimulus whose reading moves monotonically with RC,
-       and the model must find the code from d[6:0] alone within one step of the direct RC search.
-     - model calibration run (pending)
-     - pending
+     - The calibration reads the variance of the first difference of d[6:0] at a DC input of +10% of
+       FS, where it moves monotonically with RC, and picks the code nearest the nominal reading.
+     - make trim-calibration (model, 40 MHz, RC 0.735, 1 and 1.31)
+     - codes 15, 6 and 0, the direct search's; 20 MHz mode and corner parameters not run
    * - S2
      - Wake-up at zero input cannot see a DAC reference that is still settling, because the average
        is zero for any DAC current.
@@ -141,8 +145,8 @@ logic.
      - medium
      - d[6:0] gets its own falling-edge registers fed from the SR latches ahead of the DWA logic, and
        the logic bench checks the thermometer order.
-     - dwa_bench (pending)
-     - pending with the DWA logic
+     - dwa_bench (thermometer order every period)
+     - met, 0 failures
    * - S4
      - The optional resonator adds 0.86% of full scale of DC error at 50% input, which the budget
        cannot absorb.
@@ -233,4 +237,21 @@ logic.
      - high
      - Bypass in the clocked runs, shorter DC and wake-up records, default tolerances, the stretch row on the binding row's runs, and a quantizer of 231 transistors with no static bias instead of 399.
      - each landing's CI duration; Benches, section CPU time
-     - 47.3 minutes on 8 cores, 348 CPU minutes
+     - 47.3 minutes on 8 cores, 348 CPU minutes before the model and the logic (a40e22c); 87.5
+       minutes and about 640 CPU minutes with them (9865527)
+   * - M1
+     - With device mismatch the model's peak SNDR falls under 58 dB on 5 of 14 samples at 40 MHz
+       (56.2 dB at ss) and 1 of 14 at 20 MHz. Nominal thresholds give 62.4 dB on the worst sample.
+     - high
+     - Not mended: the comparators' offsets (up to 29 mV) need a larger latch input pair behind a lower
+       averaging resistance, or a preamp. Trials in Design failures, section Peak SNDR with mismatch
+       at ss.
+     - sndr_40, sndr_20 (model, 5 samples at each corner)
+     - pending
+   * - M2
+     - With the DWA logic in the loop, the wake-up at ss reads 3.93 us (-40 C) and 4.8 us (85 C):
+       at zero input the idle pattern slips (codes 3 and 4 fill 117 to 120 of 128 records).
+     - high
+     - Not mended yet; see Design failures, section Wake-up at ss with the DWA logic.
+     - wakeup
+     - pending

@@ -273,10 +273,17 @@ def test_nonsense_value_fails(tmp_path, key, value):
 
 def test_nonsense_unit_fails_in_either_position(tmp_path):
     for position in (0, 6):
-        parameters = nominal_parameters()
-        parameters["dac1_units_40"][position] = 2 * parameters["dac1_units_40"][position]
-        with pytest.raises(model_bench.BlockError, match=rf"dac1_units_40\[{position}\]"):
-            model_bench.write_parameters(tmp_path / "model.params", parameters)
+        for factor in (5, 0.2):
+            parameters = nominal_parameters()
+            parameters["dac1_units_40"][position] = factor * parameters["dac1_units_40"][position]
+            with pytest.raises(model_bench.BlockError, match=rf"dac1_units_40\[{position}\]"):
+                model_bench.write_parameters(tmp_path / "model.params", parameters)
+
+
+def test_a_unit_of_twice_the_current_is_a_figure_not_a_failure(tmp_path):
+    parameters = nominal_parameters()
+    parameters["dac1_units_20"][3] = 2 * parameters["dac1_units_20"][3]
+    model_bench.write_parameters(tmp_path / "model.params", parameters)
 
 
 def test_garbled_file_fails(tmp_path):

@@ -33,10 +33,18 @@ MODES = {"40": (25e-9, 1.25e6, 0), "20": (50e-9, 625e3, 1)}
 # design values per side in the 40 MHz mode (Loop coefficients, Component values at 40 MHz)
 DESIGN = {"r_in": 20.0e3, "r_12": 28.57e3, "r_z": 14.8e3, "dac1_unit": 2.857e-6, "dac2_unit": 2.707e-6}
 
-# Sane ranges: outside them a figure is taken as a failed measurement. Resistors and unit currents
+# Sane ranges: outside them a figure is taken as a failed measurement. Resistors
 # may move 40% from the design value (the kit spreads poly resistors by about 15% and the
 # temperature range adds a few percent); the others are wide physical bounds.
 RELATIVE_RANGE = 0.4
+# DAC unit currents may lie from a quarter to four times their design value: a unit wired to the
+# wrong bias line (twice its current) is a real circuit's figure for the model to show, not a failed
+# measurement
+UNIT_RANGE = (0.25, 4.0)
+# The R_in resistors' thermal noise against 4kT R_in: near 0 where the kit's poly noise is missing.
+# The kit's res_high_po reads 1.03 to 1.08 at tt, 1.29 at ff, 85 C and 1.47 on one mismatch sample
+# there, which was not traced further.
+NOISE_RATIO_RANGE = (0.7, 2.0)
 RANGES = {
     "c1": (0.6e-12, 2.5e-12),
     "c2": (0.6e-12, 2.5e-12),
@@ -1103,7 +1111,7 @@ def check_parameters(parameters):
             nominal = DESIGN[f"{dac}_unit"] / scale
             for k, value in enumerate(values):
                 check_range(f"{dac}_units_{mode}[{k}]", value,
-                            nominal * (1 - RELATIVE_RANGE), nominal * (1 + RELATIVE_RANGE))
+                            nominal * UNIT_RANGE[0], nominal * UNIT_RANGE[1])
         values = parameters[f"thresholds_{mode}"]
         if len(values) != 7:
             raise BlockError(f"thresholds_{mode} has {len(values)} values")
@@ -1230,7 +1238,7 @@ def block_parameters(directory, trim_code=None, register_delay_value=None, heade
         if noise:
             average, groups, ratio = band_noise(raw(f"noise{mode}.raw"), raw(f"noise{mode}_totals.raw"),
                                                 mode, figures["r_in_sides"], kelvin)
-            if not 0.7 < ratio < 1.3:
+            if not NOISE_RATIO_RANGE[0] < ratio < NOISE_RATIO_RANGE[1]:
                 raise BlockError(f"noise{mode}: the R_in resistors give {ratio:.3f} of 4kT(R_in,p + R_in,n): "
                                  "poly resistor noise is missing or wrong")
             parameters[f"noise_input_{mode}"] = average

@@ -18,66 +18,88 @@ for short bursts on a wide or a narrow channel.
                  |                                       |               vrefp to vrefn, 7 comparators
                  +-------------- bit[6:0] ---------------+               averaging x2 with the taps,
                                    |                                     StrongARM and SR latches]
-                                   ^                                           | rising edge
-                                   +--- retiming registers (falling edge) <----+
-                                                  |
-                                                  +--> d[6:0]
+                        DAC registers and drivers                              | rising edge
+                             (falling edge) <---- DWA rotator <----------------+
+                                                  and pointer                  |
+                                       d[6:0] registers (falling edge) <-------+--> d[6:0]
  bias: constant-gm core with start-up and pd; V-to-I for the DAC reference, (vrefp - vrefn)/R_ref; ready
  start: registers freed on the first falling edge after ready, integrators 9 to 13 periods later
 ```
 
+The data-weighted-averaging (DWA) logic is SystemVerilog (rtl/), taken through the kit's stock
+OpenROAD flow on sky130hd and simulated in every clocked transistor run as the flow's kit cells.
+A timed real-number SystemVerilog model (model/) carries the resolution figures, with its
+parameters from block runs at each corner and mismatch sample.
+
 ## Results
 
 Every figure below comes from the whole sign-off (`.ci/run` on a clean clone, 2026-12-20, commit
-a40e22c). The first integrator is simulated from its extracted layout; every other block is a
-schematic with junction areas and estimated wire loads. Typical is tt, 1.8 V, 27 C; ss is 1.62 V with
+9865527), which ended in SIGNOFF FAIL for okaloop and SIGNOFF PASS for integrator1; the three causes
+are listed under the table. The first integrator is simulated from its extracted layout; every other
+block is a schematic with junction areas and estimated wire loads, and the DWA logic is the flow's
+kit cells at transistor level in every clocked run. Typical is tt, 1.8 V, 27 C; ss is 1.62 V with
 high resistors and capacitors, ff 1.98 V with low ones. Rows that ask for both temperature ends run
-at -40 and 85 C at each corner; the others run at -40 C (ss), 27 C (tt) and 85 C (ff). Rows marked
-pending are listed with their reasons in `signoff/pending`.
+at -40 and 85 C at each corner; the others run at -40 C (ss), 27 C (tt) and 85 C (ff). Model figures
+are the real-number model's with parameters from that corner's block runs; its noise is an estimate
+from .noise.
 
-| Row | Limit | tt | Worst over corners | Status |
-|---|---|---|---|---|
-| DC transfer at five levels, 40 MHz | 2% FS | 0.58% | typical only | met |
-| DC transfer at five levels, 20 MHz | 2% FS | 0.58% | typical only | met |
-| Loop-filter gain, 20 MHz at f against 40 MHz at 2f | 0.5 dB | 0.17 / 0.19 dB (-40 / 85 C) | 0.27 dB (ss, 85 C) | met |
-| Loop-filter phase, the same comparison | 3 deg | 0.89 / 0.99 deg (-40 / 85 C) | 1.01 deg (ff, 85 C) | met |
-| DC error at +-50% FS, 40 MHz | 2% FS | 0.45% | 0.67% (ss, ff) | met |
-| DC error at +-50% FS, 20 MHz | 2% FS | 0.22% | 0.67% (ff) | met |
-| DC error with mismatch, 40 MHz, 5 samples | 2% FS | 0.22 to 1.34% | | met |
-| DC error with mismatch, 20 MHz, 5 samples | 2% FS | 0.45 to 1.12% | | met |
-| Integrator swing, 40 MHz | 1 V | 0.74 V | 0.79 V (ff) | met |
-| Integrator swing, 20 MHz | 1 V | 0.75 V | 0.78 V (ff) | met |
-| Op-amp 1 phase margin, 40 / 20 MHz | 50 deg | 67.0 / 64.3 (85 C) | 62.4 / 59.5 (ff, 85 C) | met |
-| Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.8 / 72.4 (85 C) | 68.0 / 66.5 (ff, 85 C) | met |
-| Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 (-40 C) | 50.9 (ff, 85 C) | met |
-| Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | met |
-| Wake-up, 40 MHz, zero input | 2 us | 1.50 / 1.53 us (-40 / 85 C) | 1.70 us (ss, -40 C) | met |
-| Wake-up, stretch | 1 us | 1.50 / 1.53 us | 1.70 us (ss, -40 C) | stretch not met |
-| Supply power, 40 MHz | 7 mW | 1.55 mW | typical only | met |
-| Supply power, 20 MHz | 5 mW | 0.95 mW | typical only | met |
-| Quantizer thresholds (own row) | 20 mV | 5 mV | 5 mV | met |
-| Quantizer decision time (own row) | 3 ns | 1.10 ns | 1.88 ns (ss) | met |
-| Full-scale matching, 30 samples (own row) | 0.33% FS, one sigma | 0.44% | | pending |
-| DAC driver skew asymmetry (own row) | 100 ps | 34 ps | 42 ps (ss) | met |
-| Drawn first integrator: DRC, LVS, op-amp 1 margin (extracted) | 50 deg | | 62.0 (ss, -40 C) | met, SIGNOFF PASS |
-| Peak SNDR on the model, both modes | 58 dB | | | pending: no model yet |
-| Model against extracted transistors | 1% FS | | | pending: no model yet |
-| DWA logic bench, reset test and flow | | | | pending: no logic yet |
+| Row | Limit | tt | Worst over corners | Source | Status |
+|---|---|---|---|---|---|
+| DC transfer at five levels, 40 MHz | 2% FS | 0.58% | typical only | transistors | met |
+| DC transfer at five levels, 20 MHz | 2% FS | 0.80% | typical only | transistors | met |
+| Loop-filter gain, 20 MHz at f against 40 MHz at 2f | 0.5 dB | 0.17 / 0.19 dB (-40 / 85 C) | 0.27 dB (ss, 85 C) | transistors | met |
+| Loop-filter phase, the same comparison | 3 deg | 0.89 / 0.99 deg (-40 / 85 C) | 1.01 deg (ff, 85 C) | transistors | met |
+| DC error at +-50% FS, 40 MHz | 2% FS | 0.45% | 0.67% (ss, ff) | transistors | met |
+| DC error at +-50% FS, 20 MHz | 2% FS | 0.67% | 0.67% (tt, ss) | transistors | met |
+| DC error with mismatch, 40 MHz, 5 samples | 2% FS | 0.67 to 0.89% | | transistors | met |
+| DC error with mismatch, 20 MHz, 5 samples | 2% FS | 0.67 to 1.34% | | transistors | met |
+| Integrator swing, 40 MHz | 1 V | 0.75 V | 0.78 V (ff) | transistors | met |
+| Integrator swing, 20 MHz | 1 V | 0.75 V | 0.78 V (ff) | transistors | met |
+| Op-amp 1 phase margin, 40 / 20 MHz | 50 deg | 67.0 / 64.3 (85 C) | 62.4 / 59.5 (ff, 85 C) | transistors | met |
+| Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.8 / 72.4 (85 C) | 68.0 / 66.5 (ff, 85 C) | transistors | met |
+| Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 (-40 C) | 50.9 (ff, 85 C) | transistors | met |
+| Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | transistors | met |
+| Wake-up, 40 MHz, zero input | 2 us | 1.53 / 1.53 us (-40 / 85 C) | 4.8 us (ss, 85 C); 3.93 us (ss, -40 C) | transistors | missed at ss, pending |
+| Wake-up, stretch | 1 us | 1.53 us | 4.8 us (ss, 85 C) | transistors | stretch not met |
+| Supply power, 40 MHz | 7 mW | 1.60 mW | typical only | transistors | met |
+| Supply power, 20 MHz | 5 mW | 0.98 mW | typical only | transistors | met |
+| Peak SNDR, 40 MHz, 5 mismatch samples a corner | 58 dB | 57.4 to 60.5 | 56.2 dB (ss, sample 2); ff sample 1 gave no value | model | pending |
+| Peak SNDR, 20 MHz, the same | 58 dB | 58.2 to 62.6 | 58.0 dB (ss, sample 2) | model | pending |
+| Peak SNDR without mismatch, 40 / 20 MHz (20 MHz: own row) | 58 dB | 60.5 / 61.6 dB | | model | met |
+| Model against transistors, DC averages, 40 MHz | 1% FS | 0.18% | 0.22% (ff) | model and transistors | met |
+| Model against transistors, DC averages, 20 MHz | 1% FS | 0.28% | 0.30% (ss) | model and transistors | met |
+| DWA bench around the model | 0 failures | 0 | no corners | model and RTL | met |
+| DWA reset test in Icarus | 0 unknown outputs | 0 | no corners | RTL and kit gates | met |
+| DWA flow on sky130hd: violations, setup and hold slack with a 5% derate | 0; 0 ns | 0; 3.73 ns; 0.24 ns | ss and ff timed | routed logic | met |
+| Quantizer thresholds, no mismatch (own row) | 20 mV | 5 mV | 5 mV | transistors | met |
+| Quantizer decision time (own row) | 3 ns | 1.10 ns | 1.88 ns (ss) | transistors | met |
+| Full-scale matching, 30 samples (own row) | 0.33% FS, one sigma | 0.44% | | transistors | pending |
+| DAC driver skew asymmetry (own row) | 100 ps | 10 ps | 32 ps (ss) | transistors | met |
+| Drawn first integrator: DRC, LVS, op-amp 1 margin | 50 deg | | 62.0 deg (ss, -40 C) | extracted | met, SIGNOFF PASS |
 
-Every locked transistor row is met at every corner, temperature and mismatch sample it names. The
-full-scale matching row, the project's own, stays pending at 0.44% of FS one sigma: the DAC units are
-now its largest term, and the long DAC cells that meet it slow the DAC bias lines past the wake-up
-row (see Design failures). The quantizer thresholds are measured without mismatch; on two mismatch
-samples one outer comparator lay beyond the bench's 30 mV search, which stays on the pending list.
-Outside the locked corners, the crossed-corner runs (see Crossed corners) find the full scale 4.05%
-of FS high at ff, 1.62 V, 85 C with low passives, from the long reference copies; it is listed and not
-mended yet.
+The sign-off failed on three counts. The wake-up at ss reads 3.93 us (-40 C) and 4.8 us (85 C)
+against 1.70 and 1.65 us before the logic: at zero input the codes 3 and 4 fill only 117 to 120 of the
+128 final records, so 32-cycle averages keep leaving the 1% band; it is on the pending list with
+what a run without the rotation showed (see Design failures). One mismatch sample at ff gave no
+SNDR, because the block runs' sanity check on the R_in resistors' noise (0.7 to 1.3 of 4kT R) read
+1.47 there; and the planted DAC fault was refused by the block runs' range check on the unit
+currents (within 40% of design) instead of moving the SNDR. Both checks now bound a failed
+measurement only (noise 0.7 to 2, units a quarter to four times design); the fault then reads
+51.5 dB on the model against its 58 dB row. These two changes came after the run and were checked
+by the model bench at ff on two samples and the fault's own run, not by a whole sign-off.
+
+With device mismatch the model's peak SNDR falls under 58 dB on 5 of 14 samples at 40 MHz and 1 of
+14 at 20 MHz: the untrimmed comparator thresholds lie up to 29 mV from their levels, and nominal
+thresholds restore 62.4 dB on the worst sample. The SNDR rows stay pending with the trials in Design
+failures. The whole sign-off took 87.5 minutes on 8 cores and about 640 CPU minutes, against 47.3 and
+348 before the model and the logic; the logic nearly doubles every clocked run (see Benches, section
+CPU time).
 
 The loop coefficients come from a behavioural sweep (see Loop coefficients, section Sweep): k2 = 0.80,
-k1 = 1.68, k0 = 0.80, with an ideal peak SQNR of 62.2 to 63.3 dB over the trimmed RC range in both
-modes. Every bench with the loop filter first finds its trim code from a replica of the first
-integrator's RC at its corner (codes 0 to 15 over the corners; see Benches, section Trim search).
-The 8192-sample transistor spectrum (`make spectrum`) has not been run.
+k1 = 1.68, k0 = 0.80. Every bench with the loop filter first finds its trim code from a replica of
+the first integrator's RC at its corner; the product's own calibration from d[6:0] is shown on the
+model (see Trim calibration). The datasheet (Datasheet) gives the pins, conditions, modes and
+plots. The 8192-sample transistor spectrum (`make spectrum`) has not been run.
 
 ## Ports
 
@@ -97,32 +119,39 @@ The 8192-sample transistor spectrum (`make spectrum`) has not been run.
 Two commands set up and run everything on a fresh machine, from the repository's root:
 
     make typical    # draws the first integrator, then the modulator at typical: DC transfer at five levels, 40 MHz mode
-    make test       # installs NumPy and pytest, then runs the tests of the project's own measurements
+    make test       # installs NumPy, pytest and Matplotlib, then runs the tests of the project's own scripts
 
 `.ci/run` installs what it uses, runs `make test`, builds the layout with `make layout`, then runs the
 whole sign-off on every configuration in `signoff/` and prints the pending list.
 
 The project needs the sign-off command `signoff` (installed on the design machines; `signoff help`
 tells how it works), ngspice with the SKY130 kit under `$PDK_ROOT`, Magic and Netgen for the layout,
-and Python 3. `signoff run signoff/okaloop.toml` runs every bench at the typical, slow and fast
-corners and holds each figure to its limit; `signoff run signoff/integrator1.toml` checks the drawn
-first integrator (DRC, LVS, extraction and its own margin row). The last line of each run is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, `signoff/pending`, with its reason.
+Icarus Verilog for the model and the logic's tests, Yosys and OpenROAD with its flow under
+`$FLOW_HOME` for the logic, and Python 3. `signoff run signoff/okaloop.toml` runs every bench at the
+typical, slow and fast corners and holds each figure to its limit; `signoff run
+signoff/integrator1.toml` checks the drawn first integrator (DRC, LVS, extraction and its own margin
+row). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, `signoff/pending`, with its reason.
 
-Other targets: `make sweep` reruns the loop-coefficient sweep, `make crossed` runs each block's
-shortest bench at the crossed corners (recorded in Crossed corners), `make layout-png` redraws
-the layout picture, and `make spectrum` runs the 8192-sample transistor spectrum at typical in the
-40 MHz mode (about six CPU hours, not run).
+Other targets: `make model` runs the model's peak SNDR on the nominal parameters, `make model-dc`,
+`make model-wander` and `make dwa-bench` its DC, wander and DWA checks, `make trim-calibration` the
+trim calibration at both RC extremes, `make logic-netlist` the logic's flow and its transistor
+netlist, `make datasheet-plots` the datasheet's plots from named runs, `make sweep` the
+loop-coefficient sweep, `make crossed` each block's shortest bench at the crossed corners, `make
+layout-png` the layout picture, and `make spectrum` the 8192-sample transistor spectrum at typical
+in the 40 MHz mode (about ten CPU hours with the logic, not run).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, hand-written SPICE subcircuits |
+| spice/ | one block a file, hand-written SPICE subcircuits; modulator_logic.spice is generated from the flow's netlist |
+| rtl/ | the DWA logic and the output registers, SystemVerilog |
+| model/ | the timed real-number model |
 | layout/ | the Magic Tcl script that draws the first integrator from the kit's device generators |
-| benches/ | one ngspice deck a bench, named as in the limits, and the modulator fixture |
-| tools/ | the loop-coefficient sweep and the spectrum script |
-| tests/ | tests of the benches' measurements and of the spectrum script; planted faults in tests/cases/ |
+| flow/ | the logic's flow script, its configuration and constraints |
+| benches/ | one ngspice deck a bench, named as in the limits, the modulator fixture, and the model's and logic's SystemVerilog benches |
+| tools/ | the model's runner and block runs, the model agreement, the DC correction, the spectrum script, the trim calibration, the logic netlist generator, the datasheet plots, the loop-coefficient sweep |
+| tests/ | tests of the benches' measurements and of every script; planted faults and parameter files in tests/cases/ |
 | signoff/ | the sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
-| doc/ | Benches, Loop coefficients, Design review, Design failures, Crossed corners and the layout picture |
+| doc/ | Datasheet, Model, Trim calibration, Benches, Loop coefficients, Design review, Design failures, Crossed corners, the plots and the layout picture |

@@ -17,8 +17,8 @@ the product back to its value at tt, 27 C (27.16 ns). C1 has 25 units of 50 fF a
 one unit for each step, so the code is round(25 x 27.16 ns / RC - 19), clamped to 0..15. The bench
 then sets the trim pins with `alterparam` and `reset`, which keeps the run's mismatch sample, and
 prints trim_rc_ns and trim_code. The replica has its own mismatch draw, a few tenths of a percent
-against 4% trim steps. This stands in for the product's own calibration from d[6:0], which comes
-with the model.
+against 4% trim steps. The product's own calibration from d[6:0] (see Trim calibration) is shown on
+the model; the benches keep the replica search, which costs one AC point.
 
 | Corner | RC at code 6 | Code |
 |---|---|---|
@@ -41,7 +41,7 @@ mode stand-in gates add their off capacitance to it: it reads about 0.4% high (2
 | Bench | What it runs | Figures |
 |---|---|---|
 | lf_ac | The loop filter from its blocks with the bias, both DACs and the quantizer attached, held at zero by a bench leak that scales with the mode. The input path by AC, and the DAC path by AC current at both DACs' outputs, each scaled in each mode by the unit current that its DAC carries there. The 20 MHz mode at f is compared with the 40 MHz mode at 2f from fs/64 to fs/2, phase unwrapped. | gain_err_db, phase_err_deg |
-| dc40, dc20 | Release at zero input, held until the integrators are free at every corner (1.2 us at 40 MHz, 1.4 us at 20 MHz), a ramp to +50% of full scale over 16 cycles, 4 cycles of settling and a 128-cycle average, then a ramp to -50% over 24 cycles, 4 cycles and another average. The swing is the largest integrator output from release on. | error_pct, swing_v |
+| dc40, dc20 | Release at zero input, held until the integrators are free at every corner (1.2 us at 40 MHz, 1.4 us at 20 MHz), a ramp to +50% of full scale over 16 cycles, 4 cycles of settling and a 128-cycle average, then a ramp to -50% over 24 cycles, 4 cycles and another average. The swing is the largest integrator output from release on. The deck also records x1 on the falling edges that bound each window and the register delay (falling clk to the DAC bit lines' first rise and fall after the ramp). Its post script, tools/model_agreement.py, then runs the block runs at the same corner with the run's trim code and register delay and the model through the same input with its noise off, corrects both averages for x1's change across each window (charge balance on C1) and prints the worst difference; a mismatch sample runs neither. | error_pct, swing_v, model_diff_pct |
 | xfer40, xfer20 | The same at -70, -35, 0, +35 and +70% of full scale, each level ramped in over 16 cycles and settled for 4, worst of the five; the first ramp starts at 0.8 us (40 MHz) and 1.2 us (20 MHz), once the integrators are free at tt. | error_pct |
 | pm | Middlebrook double injection at the loop breaks that the blocks bring out: each integrator's op-amp outputs against its loads (differential and common-mode loops) and the bias block's V-to-I amplifier against the mirror gates, both modes, on real bias blocks, with the real quantizer as op-amp 2's load. | int1_40_deg, int1_20_deg, int2_40_deg, int2_20_deg, aux_min_deg |
 | startup | The bias after a 10 us supply ramp and after power-down release, every output loaded as in the modulator. | bias_settle_us |
@@ -50,6 +50,10 @@ mode stand-in gates add their off capacitance to it: it reads about 0.4% high (2
 | comparator | The quantizer alone, driven through 200 Ohm at the common mode that op-amp 2 delivers and 30 mV either side, both modes at their own clock, each output loaded by a register, reltol 1e-4. Each threshold is bracketed by successive approximation to 2 mV; then a stair climbs 3 mV over each bracket's middle after a low decision and descends 3 mV under it after a high one, so every decision must be clean in both directions, and the decision time is the worse of rising and falling q. | offset_max_mv, decision_ns |
 | fullscale | The bias, two R_in banks and DAC1 at code 7 into 0.8 V virtual grounds: full scale against 0.8 V in both modes, and its four terms. | error_pct, error20_pct |
 | retiming | The registers and switch drivers with their loads: reset code, clock-to-bit delay and the bit_b-to-bit crossing skew in both directions. | bit_skew_asymmetry_ps, clk_to_bit_ns |
+| model | tools/model_bench.py: the block runs at the corner and sample, in three decks: the trim replica, the bias start (ready delay) and the quantizer's noise; the analog blocks as spice/okaloop.spice instantiates them, without the logic and registers, with DC feedback across the integrators, for R_in, R_12, Rz, C1, C2, both op-amps' gain and single-pole bandwidth, op-amp 1's offset, each DAC unit's current from its cells and the input-referred noise by .noise (no KLU); the quantizer alone with each comparator at op-amp 2's common mode plus its own successive approximation to 2 mV, and the registers with their bit-line loads. It writes the parameter file and runs the model (tools/model_run.py) at seven amplitudes in each mode, 8192 codes after 320 periods, Hann window. The noise is an estimate. | sndr40_db, sndr20_db |
+| dwa_bench | tools/dwa_bench.py: the model with the DWA logic, self-checking: every period's units against the rotation rule, d[6:0]'s thermometer order, and the corrected DC averages with DAC units spread by mismatch. No corners. | failures |
+| dwa_reset | benches/dwa_reset.py: Icarus on the RTL and on the synthesised kit gates with the kit's cell models, reset held with unknown and then known inputs; counts every output bit that is x or z after reset. No corners. | unknown_outputs |
+| dwa_flow | flow/dwa_flow.sh: the logic through the stock OpenROAD flow on sky130hd (one core), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V Liberty corners with a 5% derate, level arriving 3 ns after the rising edge and units due at the falling edge less the DAC register's setup. No corners. | violations, setup_slack_ns, hold_slack_ns |
 | spectrum40 | 8192 output codes with a -6 dBFS tone at bin 83, 40 MHz mode, and the in-band SNDR from tools/spectrum.py. Run by `make spectrum`, not by CI. | sndr40_db |
 | int1_loop | The drawn first integrator alone, extracted: op-amp 1's margin in its integrator loop, the worse mode (signoff/integrator1.toml). | pm_deg |
 
@@ -63,31 +67,34 @@ control section on a programmed output code with known answers, on a stand-in fi
 ## CPU time
 
 One run is one ngspice process on one core, and every clocked run carries the extracted parasitics
-of the first integrator. The times below are the wall times of each run in the
-whole sign-off of `.ci/run` on a clean clone (2026-12-20, commit a40e22c) on the design machine
-(8 cores, every core busy, so they stand for CPU time), and each bench's minutes in the
-configuration leave room above them.
+of the first integrator and the DWA logic as 51 kit cells (792 transistors). The times below are the
+wall times of each run in the whole sign-off of `.ci/run` on a clean clone (2026-12-20, commit
+9865527) on the design machine (8 cores, every core busy, so they stand for CPU time); each bench's
+minutes in the configuration leave room above them. The earlier column is the sign-off of commit
+a40e22c, before the model and the logic.
 
-| Bench | Runs in a whole sign-off | Minutes a run |
-|---|---|---|
-| xfer40, xfer20 | 1 each, tt | 26 and 26.5 |
-| dc40 | 8 (3 corners, 5 mismatch samples at tt) | 10.6 to 14.0 |
-| dc20 | 8 | 11.1 to 14.2 |
-| wakeup | 6 (3 corners at -40 and 85 C) | 6.9 to 10.0 |
-| comparator | 3 | 6.9 to 7.7 |
-| power | 1 | 6.3 |
-| pm | 6 | 1.1 to 1.4 |
-| lf_ac | 6 | 0.6 to 0.9 |
-| startup | 6 | 0.6 to 0.8 |
-| retiming | 3 | 0.7 |
-| fullscale | 30 (mismatch samples at tt) | under 0.1 |
-| planted fault (lf_ac again) | 6 | 1 minute in all |
-| integrator1 configuration (DRC, LVS, extraction, int1_loop, layout fault) | 1 | under 1 in all |
+| Bench | Runs in a whole sign-off | Minutes a run | Before the logic |
+|---|---|---|---|
+| xfer40, xfer20 | 1 each, tt | 50.3 and 50.9 | 26 and 26.5 |
+| dc40 (with the model agreement at the 3 corners) | 8 (3 corners, 5 mismatch samples at tt) | 22.3 to 29.7 | 10.6 to 14.0 |
+| dc20 (the same) | 8 | 21.0 to 29.4 | 11.1 to 14.2 |
+| wakeup | 6 (3 corners at -40 and 85 C) | 10.5 to 17.7 | 6.9 to 10.0 |
+| power | 1 | 9.5 | 6.3 |
+| comparator | 3 | 4.9 to 5.7 | 6.9 to 7.7 |
+| model (block runs 1.3 to 2.5 minutes, the model 0.3 to 0.4) | 16 (5 samples at each corner, and tt for the fault's row) | 1.7 to 2.7 | |
+| pm | 6 | 0.8 to 1.7 | 1.1 to 1.4 |
+| lf_ac | 6 | 0.5 to 0.8 | 0.6 to 0.9 |
+| startup | 6 | 0.4 to 0.5 | 0.6 to 0.8 |
+| retiming | 3 | 0.4 to 0.5 | 0.7 |
+| dwa_flow (one core) | 1 | 2.1 | |
+| dwa_reset, dwa_bench | 1 each | 0.1 and under 0.1 | |
+| fullscale | 30 (mismatch samples at tt) | under 0.1 | under 0.1 |
+| planted faults (lf_ac again, the model at tt, the DWA bench) | 6, 1, 1 | 2 minutes in all | 1 |
 
-That `.ci/run` took 47.3 minutes on 8 cores and 348 CPU minutes, and ended in SIGNOFF OPEN for
-okaloop and SIGNOFF PASS for integrator1. Against the first cut's comparators the quantizer now has
-231 transistors instead of 399 and no static bias, which cut a clocked cycle's cost by about a tenth;
-the DC runs grew by 24 cycles (40 MHz) and 8 cycles (20 MHz) to wait for the later release. The DC
-benches are 56% of the total. On a machine with 2 cores the same run would need about three hours,
-over CI's limit of 120 minutes, so the model and the DWA gates must come with fewer device
-evaluations in the clocked runs or fewer of them.
+That `.ci/run` took 87.5 minutes on 8 cores and about 640 CPU minutes, and ended in SIGNOFF FAIL for
+okaloop (the wake-up at ss, one model sample without a value, the planted DAC fault refused by a
+range check; see the README's results) and SIGNOFF PASS for integrator1. The DWA logic nearly
+doubles every clocked run: its rotator, count and pointer adder switch after every decision, and the
+simulator follows each ripple (see Design failures). The DC benches are 58% of the total and the two
+transfer runs the longest single runs. On a machine with 2 cores the same run would need about five
+and a half hours, far over CI's limit of 120 minutes.

@@ -280,3 +280,56 @@ the pass device, which enters triode, and the loop raises every copy's current t
 Wider copies, or a pass device whose drain does not depend on its cascode at 1.62 V, are the candidates;
 nothing is mended yet, and it is on the pending list.
 
+
+## The DWA logic doubled the clocked runs' CPU
+
+With the DWA logic in the loop as the flow's kit cells (51 cells, 792 transistors), dc40 at tt took
+20.6 CPU minutes against 10.6 without it. A 1.5 us probe of the same deck split the cost: the ten
+flip-flops add about 900 Newton iterations and 17 s, the rotator, count and pointer adder about
+5,600 iterations and 65 s, since they switch after every decision and the simulator must follow
+each ripple. Restricted cell sets, area mapping, dropping the clock-tree and hold cells, and a
+pointer updated on the rising edge from the registered code saved at most 12% in the probe, within
+its scatter from codes that diverge with any netlist change, so the routed netlist stays. The cost
+is on the pending list.
+
+## Block runs: a clocked transient of the whole modulator
+
+The first block runs measured the thresholds, the DAC units and the register delay in two clocked
+transients of the whole modulator at reltol 1e-4: 300 to 680 CPU seconds a corner against 120, a
+"timestep too small" at the start of the transient at tt and a DAC unit drifting past its settling
+check at ff. The thresholds and the register delay now come from a small clocked deck with the
+quantizer alone and the registers, the DAC units from their cells' currents at the operating point,
+and the logic and registers are left out of the block deck: 103 s at tt, 148 s at ss, 81 s at ff.
+A unit whose bit sits at mid-rail in the balanced code read 5% low, so that unit is read at a
+second balanced code. The agreement's block runs skip the noise analyses (its model runs without
+noise).
+
+## Peak SNDR with mismatch at ss
+
+With each sample's untrimmed thresholds, the model's peak SNDR at ss reads 56.2 and 58.0 dB in the
+40 MHz mode and 58.0 and 58.3 dB in the 20 MHz mode on the first two samples, against 60.3 and
+61.5 dB without mismatch. On the worse sample the thresholds lie up to 29 mV from their levels;
+with nominal thresholds and every other figure of that sample the model gives 62.4 dB, and with
+equal DAC1 units 56.1 dB, so the comparators' offset is the cause, not the DAC units. The latch's
+input pair (2 um2) sits behind the averaging arms, whose 40 kOhm source would slow a larger pair's
+sum nodes into the loop delay, so a larger pair needs lower averaging resistance or a preamp. The
+SNDR rows stay pending.
+Four trials at ss on the first two mismatch samples, the model's block runs with a changed comparator
+(40 MHz and 20 MHz peak SNDR; the sign-off read 58.0 and 56.2 dB, and 58.3 and 58.0 dB): (1) latch
+input pair W8 L1 (4 times the area): 59.3 and 56.9 dB, and 59.9 and 59.6 dB; (2) cross-coupled
+pairs W2 L0.3 (4 times): 58.3 and 57.8 dB, and 59.4 and 59.0 dB; (3) both: 59.7 and 58.5 dB, and
+60.6 and 59.7 dB, over 58 dB on both samples; (4) averaging resistors twice as wide (res_high_po
+0p69, same squares): 57.8 and 56.4 dB, so the arms' matching is not the cause. Trial 3 is the
+candidate; it is not landed, because its decision time, its heavier sum nodes' settling in the loop
+and every clocked row need a whole sign-off first. The SNDR rows stay pending.
+
+## Wake-up at ss with the DWA logic
+
+In the whole sign-off of commit 9865527 the wake-up read 3.93 us at ss, -40 C and 4.8 us at ss, 85 C,
+against 1.70 and 1.65 us in the sign-off of commit a40e22c; tt and ff stayed at 1.375 to 1.525 us.
+At zero input the codes 3 and 4 fill only 117 and 120 of the 128 final records, so 32-cycle averages
+keep leaving the 1% band well after the loop has settled. A run at ss, 85 C with the rotation
+replaced by kit buffers (the output registers kept) read 4.98 us, so the rotation is not the cause.
+What both runs share against commit a40e22c is the quantizer's outputs loaded by the logic's
+registers as well as the DAC registers, and the DAC registers' state nodes without the d gates that
+the output registers replaced. Neither has been traced; the row is on the pending list.

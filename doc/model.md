@@ -54,7 +54,7 @@ noise_quantizer. tests/cases/model_nominal.params holds the design values.
 ## Runner
 
 tools/model_run.py compiles the model with benches/model_bench.sv and prints `name = number` lines.
-At most two simulations run at a time.
+The simulations run one at a time, on one core, as every bench of a sign-off does.
 
 | Option | Runs | Figures |
 |---|---|---|

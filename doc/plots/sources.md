@@ -4,11 +4,11 @@
 
 | Plot | Source | Run or input | File read (SHA-256, first 12) |
 |---|---|---|---|
-| spectrum.png | model, tests/cases/model_nominal.params (corner nominal, sample 0) | seed 1, noise on; peak SNDR 40 MHz: 63.32 dB at -1 dBFS; 20 MHz: 62.72 dB at -1 dBFS | be0affadd071 |
-| lf_response.png | lf_ac bench | build/runs/lf_ac_tt_85 (tt, 1.8 v, 85 c) | 4bee7aeb8e5d |
-| dc_transfer.png | model, tests/cases/model_nominal.params (corner nominal, sample 0) | noise off, levels -70 to +70% FS in 5% steps | be0affadd071 |
-| wakeup.png | model, tests/cases/model_nominal.params (corner nominal, sample 0) | noise off; settled at 1.275 us | be0affadd071 |
+| spectrum.png | model, build/runs/signoff-9865527/model_tt.params (corner tt, sample 0) | seed 1, noise on; peak SNDR 40 MHz: 60.52 dB at -1 dBFS; 20 MHz: 61.64 dB at -1 dBFS | ec0d2a94d78d |
+| lf_response.png | lf_ac bench | build/runs/signoff-9865527/lf_ac_tt_85 (tt, 1.8 v, 85 c) | 4bee7aeb8e5d |
+| dc_transfer.png | model, build/runs/signoff-9865527/model_tt.params (corner tt, sample 0) | noise off, levels -70 to +70% FS in 5% steps | ec0d2a94d78d |
+| dc_transfer.png | xfer40 bench | build/runs/signoff-9865527/xfer40_tt (tt, 1.8 v, 27 c) | 4a1737c06e24 |
+| dc_transfer.png | xfer20 bench | build/runs/signoff-9865527/xfer20_tt (tt, 1.8 v, 27 c) | c946ed62801c |
+| wakeup.png | wakeup bench | build/runs/signoff-9865527/wakeup_tt_85 (tt, 1.8 v, 85 c); settled at 1.175 us (32-cycle average alone) | d43d5f180798 |
 
-The DC transfer plot is from the model only: no xfer run was given.
-The wake-up plot is from the model, not from a wakeup bench run.
-Model simulator CPU for this set: 34.8 s.
+Model simulator CPU for this set: 24.4 s.
