@@ -23,6 +23,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import model_run  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 0.8
@@ -315,8 +317,8 @@ def big_deck(header, netlist, vdd, trim_code, measure_register, noise=True):
     return "\n".join(lines) + "\n"
 
 
-BIG_FIXTURE = """
-* supplies, references, clock through the kit inverters of the modulator fixture
+# supplies, references, clock through the kit inverters of the modulator fixture
+SUPPLIES = """
 Vdd vdd 0 {vdd}
 Vfixture fixture 0 {vdd}
 Vrefp vrefp 0 1.1
@@ -324,7 +326,9 @@ Vrefn vrefn 0 0.5
 Vclock clock_source 0 pulse(0 0 1u 100p 100p 12.4n 25n)
 Xclock1 clock_source 0 0 fixture fixture clock_b sky130_fd_sc_hd__clkinv_2
 Xclock2 clock_b 0 0 fixture fixture clk sky130_fd_sc_hd__clkinv_2
+"""
 
+BIG_FIXTURE = SUPPLIES + """
 * static pins: mode and trim code
 Vhalf half 0 0
 Vtrim0 trim0 0 {vdd*floor(trim-2*floor(trim/2))}
@@ -585,15 +589,7 @@ def clocked_run(mode, vdd, period, half, register):
 # plus its own successive-approximation level, and the retiming registers with their bit-line
 # loads for the register delay. The comparators draw their own mismatch here, not the modulator
 # benches' (the draws follow the order of instantiation), which is a sample of the same spread.
-CLOCKED_FIXTURE = """
-Vdd vdd 0 {vdd}
-Vfixture fixture 0 {vdd}
-Vrefp vrefp 0 1.1
-Vrefn vrefn 0 0.5
-Vclock clock_source 0 pulse(0 0 1u 100p 100p 12.4n 25n)
-Xclock1 clock_source 0 0 fixture fixture clock_b sky130_fd_sc_hd__clkinv_2
-Xclock2 clock_b 0 0 fixture fixture clk sky130_fd_sc_hd__clkinv_2
-Vhalf half 0 0
+CLOCKED_FIXTURE = SUPPLIES + """Vhalf half 0 0
 Vhalf_b half_b 0 {vdd}
 Vqpd qpd 0 pwl(0 {vdd} 1 {vdd})
 Vqpd_b qpd_b 0 pwl(0 0 1 0)
@@ -1142,27 +1138,12 @@ def write_parameters(path, parameters, notes=()):
 
 
 def read_parameters(path):
-    """Read a parameter file back: text for corner and sample, numbers or lists of numbers."""
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].split()
-        if not text:
-            continue
-        if len(text) < 3 or text[1] != "=":
-            raise BlockError(f"{path}:{number}: expected 'name = value'")
-        key, items = text[0], text[2:]
-        if key in values:
-            raise BlockError(f"{path}:{number}: {key} given twice")
-        if key in ("corner", "sample"):
-            values[key] = items[0]
-            continue
-        try:
-            numbers = [float(item) for item in items]
-        except ValueError:
-            raise BlockError(f"{path}:{number}: {key}: not a number") from None
-        values[key] = numbers if key.split("_")[0] in ("dac1", "dac2", "thresholds") else numbers[0]
-    if "trim_code" in values:
-        values["trim_code"] = int(values["trim_code"])
+    """Read a parameter file back with the model runner's reader, then check every figure."""
+    try:
+        values = model_run.parse_parameters(path)
+    except model_run.ModelError as error:
+        raise BlockError(str(error)) from None
+    values["trim_code"] = int(values["trim_code"])
     check_parameters(values)
     return values
 

@@ -85,7 +85,7 @@ SNDR, because the block runs' sanity check on the R_in resistors' noise (0.7 to 
 1.47 there; and the planted DAC fault was refused by the block runs' range check on the unit
 currents (within 40% of design) instead of moving the SNDR. Both checks now bound a failed
 measurement only (noise 0.7 to 2, units a quarter to four times design); the fault then reads
-51.5 dB on the model against its 58 dB row. These two changes came after the run and were checked
+51.6 dB on the model against its 58 dB row. These two changes came after the run and were checked
 by the model bench at ff on two samples and the fault's own run, not by a whole sign-off.
 
 With device mismatch the model's peak SNDR falls under 58 dB on 5 of 14 samples at 40 MHz and 1 of
