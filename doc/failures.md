@@ -333,3 +333,14 @@ replaced by kit buffers (the output registers kept) read 4.98 us, so the rotatio
 What both runs share against commit a40e22c is the quantizer's outputs loaded by the logic's
 registers as well as the DAC registers, and the DAC registers' state nodes without the d gates that
 the output registers replaced. Neither has been traced; the row is on the pending list.
+
+## Block runs' range checks refused real figures
+
+In the sign-off of commit 9865527 two of the block runs' checks for a failed measurement refused
+figures that were real: the R_in resistors' thermal noise read 1.47 of 4kT R_in on one ff mismatch
+sample (1.29 on the others at ff, 85 C) against a bound of 1.3, so that sample gave no SNDR; and the
+planted DAC fault's unit of twice the current lay outside the unit currents' 40% band, so the fault
+stopped the run instead of moving the model's SNDR. The checks now bound only what a failed
+measurement gives: the noise ratio 0.7 to 2 (missing poly noise reads near 0) and the unit currents a
+quarter to four times design. Checked on the model bench at ff with two samples (59.1 and 58.2 dB at
+40 MHz) and on the fault's own run (51.6 dB at 20 MHz against 58), not in a whole sign-off.
