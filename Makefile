@@ -65,7 +65,7 @@ datasheet-plots:
 	  $(if $(XFER40_RUN),--xfer40-run $(XFER40_RUN)) $(if $(XFER20_RUN),--xfer20-run $(XFER20_RUN)) \
 	  $(if $(WAKEUP_RUN),--wakeup-run $(WAKEUP_RUN))
 
-# 8192-sample transistor spectrum at typical, 40 MHz mode (about six CPU hours)
+# 8192-sample transistor spectrum at typical, 40 MHz mode (about eleven CPU hours with the logic)
 spectrum: layout
 	signoff sim $(CONFIG) spectrum40 --corner tt --samples 0
 

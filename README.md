@@ -139,7 +139,7 @@ trim calibration at both RC extremes, `make logic-netlist` the logic's flow and 
 netlist, `make datasheet-plots` the datasheet's plots from named runs, `make sweep` the
 loop-coefficient sweep, `make crossed` each block's shortest bench at the crossed corners, `make
 layout-png` the layout picture, and `make spectrum` the 8192-sample transistor spectrum at typical
-in the 40 MHz mode (about ten CPU hours with the logic, not run).
+in the 40 MHz mode (about eleven CPU hours with the logic, from the DC runs' cost a cycle; not run).
 
 ## Repository
 
