@@ -79,8 +79,8 @@ from .noise.
 
 The sign-off failed on three counts. The wake-up at ss reads 3.93 us (-40 C) and 4.8 us (85 C)
 against 1.70 and 1.65 us before the logic: at zero input the codes 3 and 4 fill only 117 to 120 of the
-128 final records, so 32-cycle averages keep leaving the 1% band; it is on the pending list with
-what a run without the rotation showed (see Design failures). One mismatch sample at ff gave no
+128 final records, so 32-cycle averages keep leaving the 1% band; runs without the rotation fail
+too, so its cause is not traced yet, and it is on the pending list (see Design failures). One mismatch sample at ff gave no
 SNDR, because the block runs' sanity check on the R_in resistors' noise (0.7 to 1.3 of 4kT R) read
 1.47 there; and the planted DAC fault was refused by the block runs' range check on the unit
 currents (within 40% of design) instead of moving the SNDR. Both checks now bound a failed

@@ -330,9 +330,14 @@ against 1.70 and 1.65 us in the sign-off of commit a40e22c; tt and ff stayed at 
 At zero input the codes 3 and 4 fill only 117 and 120 of the 128 final records, so 32-cycle averages
 keep leaving the 1% band well after the loop has settled. A run at ss, 85 C with the rotation
 replaced by kit buffers (the output registers kept) read 4.98 us, so the rotation is not the cause.
-What both runs share against commit a40e22c is the quantizer's outputs loaded by the logic's
-registers as well as the DAC registers, and the DAC registers' state nodes without the d gates that
-the output registers replaced. Neither has been traced; the row is on the pending list.
+Two more runs at ss, 85 C narrow it down: the modulator and registers of commit a40e22c with
+today's benches read 1.65 us, as in that sign-off, and the pass-through with the d gates put back on
+the DAC registers' state nodes read 4.35 us. What was left is the quantizer's outputs, which now
+drive the logic's inputs and the output registers instead of the DAC registers alone; but a run
+with one kit buffer on each output driving both registers read 5.13 us, so the load is not it
+either. The idle pattern at zero input slips on small changes anywhere in the netlist (as the
+virtual-ground wiring did in the layout), and at ss it now slips often enough that 32-cycle
+averages keep leaving the 1% band. Not traced further; the row is on the pending list.
 
 ## Block runs' range checks refused real figures
 
