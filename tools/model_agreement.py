@@ -9,9 +9,7 @@ A mismatch sample prints no agreement figure and runs nothing.
 """
 
 import argparse
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -34,26 +32,15 @@ class AgreementError(RuntimeError):
 
 
 def read_figures(log_path, names):
-    """The last 'name = number' line of each name in an ngspice log."""
+    """Each name's one 'name = number' line in the run's ngspice log (the block runs' reader)."""
     try:
         text = Path(log_path).read_text(errors="replace")
     except OSError:
         raise AgreementError(f"no run log {log_path}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([a-z0-9_]+)\s*=\s*(\S+)\s*", line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise AgreementError(f"{log_path}: {line.strip()!r} is not a number") from None
-            if not math.isfinite(value):
-                raise AgreementError(f"{log_path}: {line.strip()!r} is not finite")
-            figures[match.group(1)] = value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise AgreementError(f"{log_path}: no {', '.join(missing)}")
-    return figures
+    try:
+        return {name: model_bench.log_value(text, name) for name in names}
+    except model_bench.BlockError as error:
+        raise AgreementError(f"{log_path}: {error}") from None
 
 
 def read_codes(path):
