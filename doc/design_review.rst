@@ -255,3 +255,98 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - Not mended yet; see Design failures, section Wake-up at ss with the DWA logic.
      - wakeup
      - pending
+   * - D1
+     - The model's peak SNDR is the best single-seed figure over seven amplitudes. Four noise seeds
+       of the nominal parameters give 61.4 to 63.3 dB at 40 MHz, and the peak sits on the overload
+       edge (-1 dBFS 60.5 dB, -0.5 dBFS 58.1 dB, 0 dBFS 44 dB at tt).
+     - high
+     - Not mended yet: power spectra averaged over at least four seeds at each amplitude, in steps of
+       0.25 dB, with the spread printed.
+     - sndr rows; a known-answer test of the averaging
+     - pending (sndr_40, sndr_20)
+   * - D2
+     - The model's block runs read the inner thresholds 9 to 11 mV inward in the 40 MHz mode, while
+       the comparator bench prints 5 mV at most. Nominal thresholds take the tt model from 60.3 to
+       61.7 dB.
+     - high
+     - Not mended yet: find which bench is right, then every threshold within 3 mV in both modes and
+       the two benches within 1 mV.
+     - comparator_thresholds; model block runs
+     - pending (comparator_bench_agreement)
+   * - D3
+     - The enlarged latch of the third SNDR trial fails the comparator bench at ss (decisions of
+       4.1 ns, six thresholds not found). The sum nodes cannot settle a larger pair within half a
+       period.
+     - high
+     - Not landed. A front end with at most 5 mV one sigma of offset at x2 and decisions within 3 ns
+       on the real load is still to be built.
+     - comparator rows; sndr rows
+     - pending (sndr_40, comparator_mismatch)
+   * - D4
+     - The comparator bench loads each q with one register, while in the modulator each q drives six
+       to eight logic inputs and a code register.
+     - medium
+     - Not mended yet: q loaded as in the modulator.
+     - comparator_decision
+     - pending (comparator_load)
+   * - D5
+     - The wake-up's final value carries a code unit of truncation error. At ss, 85 C the 128 final
+       records hold 447 code units instead of 448, so every window one step high reads 1.116% away.
+     - high
+     - Not mended yet: a final value without its record's truncation error, with the 32-cycle window
+       and the 1% band unchanged.
+     - wakeup
+     - pending (wakeup)
+   * - D6
+     - No idle margin at ss. At 85 C x2 reaches +0.225 to +0.256 V at the sampling edges against
+       thresholds of +-0.2 V, its mean sits 11 mV high, and the RC product (1.37 of target) is past
+       the trim's reach of 1.32.
+     - high
+     - Not mended yet: trim reach past 1.40, the offset on x2 traced, and x2's peaks printed with
+       30 mV of margin at every corner.
+     - wakeup at every corner
+     - pending (wakeup)
+   * - D7
+     - The DAC unit sources are low-Vt PMOS (about 2.6% one sigma a cell against 1.0% for the NMOS
+       cells), so they carry the DAC term of the full-scale matching.
+     - medium
+     - Not mended yet: standard-Vt sources with room for their gate line at ss, -40 C, or more area
+       with a start-up accelerator for the DAC bias.
+     - fullscale_mismatch
+     - pending
+   * - D8
+     - In the 20 MHz mode the transistor side of the agreement takes R_in C1 from the trim replica,
+       whose mode pins select the 40 MHz mode, so its charge-balance correction is half the
+       model's (about 0.05% of FS).
+     - low
+     - Not mended yet: the 20 MHz R_in on both sides, with a test in that mode.
+     - model_agreement_20
+     - pending (agreement_20_correction)
+   * - D9
+     - The model's wake-up passes a dead modulator: with ready held off, d stays at zero and the
+       run reports a settled final of -1.0 at 0.025 us.
+     - medium
+     - Not mended yet: the wake-up bench's checks (final near zero, codes 3 and 4 present) in the
+       model's runner, with a test of a stuck start.
+     - a test with a stuck start
+     - pending (model_wakeup_checks)
+   * - D10
+     - The block runs' check on the R_in resistors' noise was widened from 1.3 to 2 of 4kT R_in
+       after one ff sample read 1.47, without a cause.
+     - medium
+     - Traced to two causes, and the bound is back at 0.7 to 1.3. ngspice's per-device input noise
+       totals integrate a flat input density with the output density's power law, which reads 1.31
+       high behind an integrator. The check now refers each output total through the band integral
+       of the squared gain. On that sample the noise analysis's own operating point also failed and
+       ngspice fell back to a transient that left op-amp 1 in another state (gain from vin to x1 of
+       8 instead of 44). The block deck now goes straight to gmin stepping with 1000 iterations, and a
+       transient fallback fails the run. See Design failures, section Block runs' range checks refused real figures.
+     - tests of the noise referral and of the log check; model bench at ff, two samples (0.993)
+     - mended
+   * - D11
+     - README and datasheet credited commit 9865527 after the model bench and agreement scripts had
+       changed, and the README's Source column said "transistors".
+     - low
+     - Figures taken from one whole sign-off at the end; Source says extracted, schematic or model.
+     - README, Datasheet
+     - mended

@@ -76,6 +76,17 @@ def test_log_value_known_answer_and_failures():
 # ---------------------------------------------------------------------------------------------
 # measurements
 
+def test_log_problem_refuses_a_transient_operating_point():
+    failed = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting source stepping\nWarning: source stepping failed\n"
+              "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert "fell back to a transient" in model_bench.log_problem(failed)
+    converged = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert model_bench.log_problem(converged) is None
+    assert model_bench.log_problem("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert model_bench.log_problem("Error: no such vector v(x9)\n")
+
+
 def test_single_pole_fit_known_answer():
     frequency = np.logspace(3, 9, 121)
     gain = 500 / (1 + 1j * frequency / 200e3)
@@ -146,6 +157,88 @@ def test_small_signal_negative_gain_fails():
           "v(x1p)": np.array([0.8]), "v(x1n)": np.array([0.8])}
     with pytest.raises(model_bench.BlockError, match="not positive"):
         model_bench.small_signal(plot, op, "40")
+
+
+def synthetic_noise(r_in_sides, kelvin, dac_density, mode="40", pole_hz=None):
+    """A noise run behind an ideal integrator: flat R_in thermal and DAC densities at the input.
+
+    The output totals are the exact integrals; the per-device input totals are inflated as
+    ngspice writes them, so a reader that takes them is caught."""
+    band = model_bench.MODES[mode][1]
+    frequency = np.linspace(band / 10, band, 10)
+    gain = 1e6 / frequency
+    if pole_hz:
+        gain = gain / np.sqrt(1 + (frequency / pole_hz) ** 2)
+    thermal = 4 * model_bench.BOLTZMANN * kelvin * sum(r_in_sides)
+    total_input = thermal + dac_density
+    # exact band integral of the squared gain, on a fine grid
+    fine = np.linspace(band / 10, band, 200001)
+    fine_gain = 1e6 / fine if not pole_hz else 1e6 / fine / np.sqrt(1 + (fine / pole_hz) ** 2)
+    gain_power = float(np.trapezoid(fine_gain ** 2, fine))
+    noise = {"frequency": frequency, "inoise_spectrum": np.full(10, math.sqrt(total_input)),
+             "onoise_spectrum": gain * math.sqrt(total_input)}
+    totals = {}
+    for side, resistance in zip("pn", r_in_sides):
+        share = 4 * model_bench.BOLTZMANN * kelvin * resistance
+        totals[f"onoise_total_r.xdut.xint1.x{side}.x0.rbody_thermal"] = np.array([math.sqrt(share * gain_power)])
+        totals[f"onoise_total_r.xdut.xint1.x{side}.x0.rbody"] = np.array([math.sqrt(share * gain_power)])
+        totals[f"inoise_total_r.xdut.xint1.x{side}.x0.rbody_thermal"] = np.array([math.sqrt(1.31 * share * band)])
+    totals["onoise_total.m.xdut.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt"] = np.array(
+        [math.sqrt(dac_density * gain_power)])
+    return noise, totals
+
+
+def test_band_noise_known_answer():
+    noise, totals = synthetic_noise([20e3, 20e3], 300.15, 6e-15)
+    average, groups, ratio = model_bench.band_noise(noise, totals, "40", [20e3, 20e3], 300.15)
+    thermal = 4 * model_bench.BOLTZMANN * 300.15 * 40e3
+    assert ratio == pytest.approx(1.0, abs=2e-3)
+    assert average == pytest.approx(thermal + 6e-15, rel=1e-9)
+    assert groups["R_in resistors"] == pytest.approx(thermal, rel=2e-3)
+    assert groups["DAC1 and its bias"] == pytest.approx(6e-15, rel=2e-3)
+
+
+def test_band_noise_with_a_pole_and_at_85_c():
+    noise, totals = synthetic_noise([17.5e3, 17.6e3], 358.15, 1e-14, mode="20", pole_hz=400e3)
+    _, _, ratio = model_bench.band_noise(noise, totals, "20", [17.5e3, 17.6e3], 358.15)
+    # a pole inside the band bends the gain between the ten points: the power law is 0.6% off
+    assert ratio == pytest.approx(1.0, abs=1e-2)
+
+
+def test_band_noise_sees_twice_the_resistance_and_the_wrong_temperature():
+    noise, totals = synthetic_noise([40e3, 40e3], 300.15, 6e-15)
+    _, _, ratio = model_bench.band_noise(noise, totals, "40", [20e3, 20e3], 300.15)
+    assert ratio == pytest.approx(2.0, rel=2e-3)
+    noise, totals = synthetic_noise([20e3, 20e3], 358.15, 6e-15)
+    _, _, ratio = model_bench.band_noise(noise, totals, "40", [20e3, 20e3], 300.15)
+    assert ratio == pytest.approx(358.15 / 300.15, rel=2e-3)
+
+
+def test_band_noise_without_resistor_terms_fails():
+    noise, totals = synthetic_noise([20e3, 20e3], 300.15, 6e-15)
+    totals = {name: value for name, value in totals.items() if "rbody" not in name}
+    with pytest.raises(model_bench.BlockError, match="no thermal noise"):
+        model_bench.band_noise(noise, totals, "40", [20e3, 20e3], 300.15)
+
+
+def test_band_noise_garbled_spectrum_fails():
+    noise, totals = synthetic_noise([20e3, 20e3], 300.15, 6e-15)
+    noise["inoise_spectrum"][3] = 0.0
+    with pytest.raises(model_bench.BlockError, match="not positive"):
+        model_bench.band_noise(noise, totals, "40", [20e3, 20e3], 300.15)
+    del noise["frequency"]
+    with pytest.raises(model_bench.BlockError, match="no vector frequency"):
+        model_bench.band_noise(noise, totals, "40", [20e3, 20e3], 300.15)
+
+
+def test_power_law_integral_known_answers():
+    frequency = np.linspace(125e3, 1.25e6, 10)
+    assert model_bench.power_law_integral(frequency, 1 / frequency ** 2) == pytest.approx(
+        1 / 125e3 - 1 / 1.25e6, rel=1e-12)
+    assert model_bench.power_law_integral(frequency, 1 / frequency) == pytest.approx(math.log(10), rel=1e-12)
+    assert model_bench.power_law_integral(frequency, np.full(10, 3.0)) == pytest.approx(3 * 1.125e6, rel=1e-12)
+    with pytest.raises(model_bench.BlockError):
+        model_bench.power_law_integral(frequency[::-1], np.full(10, 3.0))
 
 
 def clocked_plot(unit_currents, threshold_offsets, vdd=1.8, mode="40"):

@@ -43,10 +43,9 @@ RELATIVE_RANGE = 0.4
 # wrong bias line (twice its current) is a real circuit's figure for the model to show, not a failed
 # measurement
 UNIT_RANGE = (0.25, 4.0)
-# The R_in resistors' thermal noise against 4kT R_in: near 0 where the kit's poly noise is missing.
-# The kit's res_high_po reads 1.03 to 1.08 at tt, 1.29 at ff, 85 C and 1.47 on one mismatch sample
-# there, which was not traced further.
-NOISE_RATIO_RANGE = (0.7, 2.0)
+# The R_in resistors' thermal noise against 4kT R_in: near 0 where the kit's poly noise is missing,
+# a little under 1 otherwise, since the bank's switches carry a small part of R_in.
+NOISE_RATIO_RANGE = (0.7, 1.3)
 RANGES = {
     "c1": (0.6e-12, 2.5e-12),
     "c2": (0.6e-12, 2.5e-12),
@@ -478,7 +477,12 @@ def run_mode(vdd, half):
 
 
 def big_control(vdd, measure_register, noise=True):
-    lines = [".control", "set num_threads=1", "set filetype=ascii"]
+    lines = [".control", "set num_threads=1", "set filetype=ascii",
+             "* Every operating point here fails the plain Newton iteration and converges by gmin",
+             "* stepping, so skip the first. Some mismatch samples need more than 100 iterations for",
+             "* the noise analysis's own operating point; without them ngspice falls back to a transient",
+             "* that leaves op-amp 1 in another state, where x1 follows vin with a gain of 8, not 44.",
+             "option noopiter itl1=1000"]
     for mode, (period, band, half) in MODES.items():
         lines += [f"* {mode} MHz mode: operating point, small-signal response and input noise"]
         lines += run_mode(vdd, half)
@@ -729,11 +733,23 @@ def run_ngspice(work, name, text):
     log_text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BlockError(f"ngspice exited with {result.returncode} on {name}.sp; see {log_path}")
+    problem = log_problem(log_text)
+    if problem:
+        raise BlockError(f"{name}.sp: {problem}; see {log_path}")
+    return log_text, cpu
+
+
+def log_problem(log_text):
+    """The first line of an ngspice log that makes its results unusable, or None."""
     for line in log_text.splitlines():
         low = line.lower()
         if low.startswith("error") or "simulation(s) aborted" in low or "timestep too small" in low:
-            raise BlockError(f"{name}.sp: {line.strip()}; see {log_path}")
-    return log_text, cpu
+            return line.strip()
+        # Newton, gmin and source stepping all failed: the transient that ngspice then runs in
+        # place of the operating point can settle in another state
+        if "transient op started" in low:
+            return "an operating point was not found, and ngspice fell back to a transient"
+    return None
 
 
 # ---------------------------------------------------------------------------------------------
@@ -893,33 +909,56 @@ def small_signal(ac, op, mode):
 
 
 NOISE_GROUPS = {
-    "R_in resistors": r"^inoise_total_r\.xdut\.xint1\..*\.(rbody|rhead)$",
-    "first integrator's transistors": r"^inoise_total\.m\.xdut\.xint1\..*\.msky130_fd_pr__[np]fet_01v8(_lvt)?$",
-    "DAC1 and its bias": r"^inoise_total\.m\.xdut\.xdac1\..*\.msky130_fd_pr__[np]fet_01v8(_lvt)?$",
-    "bias block": r"^inoise_total[._][mr]\.xdut\.xbias\..*\.(msky130_fd_pr__[np]fet_01v8(_lvt)?|rbody|rhead)$",
+    "R_in resistors": r"^onoise_total_r\.xdut\.xint1\..*\.(rbody|rhead)$",
+    "first integrator's transistors": r"^onoise_total\.m\.xdut\.xint1\..*\.msky130_fd_pr__[np]fet_01v8(_lvt)?$",
+    "DAC1 and its bias": r"^onoise_total\.m\.xdut\.xdac1\..*\.msky130_fd_pr__[np]fet_01v8(_lvt)?$",
+    "bias block": r"^onoise_total[._][mr]\.xdut\.xbias\..*\.(msky130_fd_pr__[np]fet_01v8(_lvt)?|rbody|rhead)$",
 }
-THERMAL = r"^inoise_total_r\.xdut\.xint1\..*\.(rbody|rhead)_thermal$"
+THERMAL = r"^onoise_total_r\.xdut\.xint1\..*\.(rbody|rhead)_thermal$"
+
+
+def power_law_integral(frequency, density):
+    """Integral of a density over the sweep, a power law between neighbouring points."""
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise BlockError("a noise integral needs rising frequencies and positive densities")
+    total = 0.0
+    for k in range(1, len(frequency)):
+        step = math.log(frequency[k] / frequency[k - 1])
+        exponent = math.log(density[k] / density[k - 1]) / step
+        if abs(exponent + 1) < 1e-9:
+            total += density[k - 1] * frequency[k - 1] * step
+        else:
+            total += (density[k] * frequency[k] - density[k - 1] * frequency[k - 1]) / (exponent + 1)
+    return total
 
 
 def band_noise(noise, totals, mode, r_in_sides, kelvin):
     """Input-referred density averaged over the band, its main contributors, and the R_in
-    resistors' thermal noise against 4kT(R_in,p + R_in,n)."""
+    resistors' thermal noise against 4kT(R_in,p + R_in,n).
+
+    A contributor's output total is referred to the input through the band integral of the
+    squared gain. ngspice's own per-device input totals are not used: they take the power law of
+    the output density between two points, so behind an integrator they read high by the mean
+    ratio of neighbouring frequencies (1.31 for ten linear points from a tenth of the band)."""
     where = f"noise{mode}"
+    frequency = np.real(vector(noise, "frequency", where))
     density = np.real(vector(noise, "inoise_spectrum", where))
-    if density.size < 2:
-        raise BlockError(f"{where}: fewer than two points")
+    output = np.real(vector(noise, "onoise_spectrum", where))
+    if density.size < 2 or output.size != density.size or np.any(density <= 0):
+        raise BlockError(f"{where}: fewer than two points or a density that is not positive")
     average = float(np.mean(density ** 2))
-    band = MODES[mode][1]
-    width = band - band / NOISE_POINTS
+    gain_power = power_law_integral(frequency, (output / density) ** 2)
     groups = {name: 0.0 for name in NOISE_GROUPS}
-    thermal = 0.0
+    thermal = None
     for name, values in totals.items():
-        power = float(np.real(values[0])) ** 2 / width
+        power = float(np.real(values[0])) ** 2 / gain_power
         for group, pattern in NOISE_GROUPS.items():
             if re.match(pattern, name):
                 groups[group] += power
         if re.match(THERMAL, name):
-            thermal += power
+            thermal = (thermal or 0.0) + power
+    if thermal is None:
+        raise BlockError(f"{where}: the totals hold no thermal noise of the R_in resistors")
     expected = 4 * BOLTZMANN * kelvin * sum(r_in_sides)
     return average, groups, thermal / expected
 

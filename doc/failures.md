@@ -342,10 +342,33 @@ averages keep leaving the 1% band. Not traced further; the row is on the pending
 ## Block runs' range checks refused real figures
 
 In the sign-off of commit 9865527 two of the block runs' checks for a failed measurement refused
-figures that were real: the R_in resistors' thermal noise read 1.47 of 4kT R_in on one ff mismatch
-sample (1.29 on the others at ff, 85 C) against a bound of 1.3, so that sample gave no SNDR; and the
-planted DAC fault's unit of twice the current lay outside the unit currents' 40% band, so the fault
-stopped the run instead of moving the model's SNDR. The checks now bound only what a failed
-measurement gives: the noise ratio 0.7 to 2 (missing poly noise reads near 0) and the unit currents a
-quarter to four times design. Checked on the model bench at ff with two samples (59.1 and 58.2 dB at
-40 MHz) and on the fault's own run (51.6 dB at 20 MHz against 58), not in a whole sign-off.
+figures that were real. The R_in resistors' thermal noise read 1.47 of 4kT R_in on one ff mismatch
+sample (1.29 on the others at ff) against a bound of 1.3, so that sample gave no SNDR. The planted
+DAC fault's unit of twice the current lay outside the unit currents' 40% band, so the fault stopped
+the run instead of moving the model's SNDR. The unit currents are now bounded at a quarter to four
+times design, since a mis-wired unit is a circuit's figure that the model must show.
+
+The noise bound was first widened to 2 without a cause, and is back at 0.7 to 1.3. The cause was in
+ngspice, not in the kit or the circuit. A lone res_high_po gives exactly 4kTR at -40, 27 and 85 C,
+at tt and with the ff header, and the block deck at ff read 1.29 at 27 C as well as at 85 C. The
+check summed ngspice's per-device input-referred totals (inoise_total_*). For each step of the
+sweep ngspice takes the power law of the output density and applies it to the input-referred
+value, so behind an integrator (output density as 1/f^2) a flat input density is integrated as if
+it rose toward the lower point. On a resistor behind a 1 nF pole with ten linear points from
+125 kHz to 1.25 MHz the input total reads 1.312 of 4kTR times the band, against 1.012 with 200 points
+a decade; the mean of f_k/f_(k-1) over the ten points is 1.314. The check now refers each
+contributor's output total (which ngspice integrates correctly) through the band integral of the
+squared gain. The block deck at ff then reads 0.993 at 85 C and 0.993 at 27 C, just under 1 because
+the bank's switches carry part of R_in (0.941 at ss, -40 C). The model's noise figure itself, the
+mean of the pointwise input density, was not affected by this.
+
+The ff sample that read 1.47 still read 1.43 with the corrected referral, and there the noise figure
+was wrong as well. In its noise run the gain from vin to x1 was 8.3 at 125 kHz against 44.5 in the AC
+run at the same settings. The noise analysis computes its own operating point, and on that sample
+Newton, gmin and source stepping all failed within the default 100 iterations, so ngspice silently
+fell back to a transient that left op-amp 1 in another state (its devices at a third of their
+current). The explicit operating point of the same deck converges by gmin stepping. The block deck now
+skips the plain Newton iteration, which fails for every operating point there, and allows 1000
+iterations. The sample then reads 0.993, like the others, and 58.75 dB at 40 MHz, and the block deck
+costs 47 to 52 CPU seconds at ff as before. A log in which ngspice falls back to a transient now fails
+the block runs.
