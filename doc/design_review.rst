@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before circuit work by reviewers who had only the requirements and the plan.
 They worked concrete cases through it by hand and with a small sampled-data loop model, and no
 circuit was simulated at that stage. A second review of the plan added the cases S1 to S4, and the review of the first cut (every block
-as transistors, working at typical) added C1 to C14; the model and the logic's runs added M1 and M2.
+as transistors, working at typical) added C1 to C14; the model and the logic's runs added M1 and M2,
+and the review of the landed design (model, logic and drawn first integrator) added D1 to D11.
 The table keeps each finding, its fix and the bench or run that covers it. The status column gives
-the state in the whole sign-off of 2026-12-20 (commit 9865527), which had the model and the DWA
+the state in the whole sign-off of 2026-12-20 (commit 3e3a17c), which had the model and the DWA
 logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
 
 .. list-table::
@@ -26,7 +27,7 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - high
      - Full scale is defined once as 0.8 V differential, and the loop coefficients carry rho = 8/7.
      - coefficient sweep with the real thresholds; lf rows; model SNDR rows
-     - lf rows met; model SNDR 60.5 and 61.6 dB at tt without mismatch, under 58 dB on 5 of 14
+     - lf rows met; model SNDR 60.5 and 61.6 dB at tt without mismatch, under 58 dB on 5 of 15
        samples at 40 MHz with the comparators' offsets (pending, see M1)
    * - R2
      - x2 swings to 1.4 V between samples at tt and 2.0 to 2.4 V at ff for inputs of 50% of full
@@ -238,10 +239,11 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - Bypass in the clocked runs, shorter DC and wake-up records, default tolerances, the stretch row on the binding row's runs, and a quantizer of 231 transistors with no static bias instead of 399.
      - each landing's CI duration; Benches, section CPU time
      - 47.3 minutes on 8 cores, 348 CPU minutes before the model and the logic (a40e22c); 87.5
-       minutes and about 640 CPU minutes with them (9865527)
+       minutes and about 640 CPU minutes with them (9865527); 103.5 minutes and 752 CPU minutes for
+       the same decks on a slower machine (3e3a17c), over the aim of 90 (pending, ci_two_cores)
    * - M1
-     - With device mismatch the model's peak SNDR falls under 58 dB on 5 of 14 samples at 40 MHz
-       (56.2 dB at ss) and 1 of 14 at 20 MHz. Nominal thresholds give 62.4 dB on the worst sample.
+     - With device mismatch the model's peak SNDR falls under 58 dB on 5 of 15 samples at 40 MHz
+       (56.2 dB at ss) and 1 of 15 at 20 MHz. Nominal thresholds give 62.4 dB on the worst sample.
      - high
      - Not mended: the comparators' offsets (up to 29 mV) need a larger latch input pair behind a lower
        averaging resistance, or a preamp. Trials in Design failures, section Peak SNDR with mismatch
@@ -349,4 +351,4 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - low
      - Figures taken from one whole sign-off at the end; Source says extracted, schematic or model.
      - README, Datasheet
-     - mended
+     - mended: every figure in both comes from the sign-off of 3e3a17c
