@@ -165,18 +165,18 @@ def synthetic_noise(r_in_sides, kelvin, dac_density, mode="40", pole_hz=None):
     The output totals are the exact integrals; the per-device input totals are inflated as
     ngspice writes them, so a reader that takes them is caught."""
     band = model_bench.MODES[mode][1]
+
+    def gain(f):
+        return 1e6 / f / np.sqrt(1 + (f / pole_hz) ** 2) if pole_hz else 1e6 / f
+
     frequency = np.linspace(band / 10, band, 10)
-    gain = 1e6 / frequency
-    if pole_hz:
-        gain = gain / np.sqrt(1 + (frequency / pole_hz) ** 2)
     thermal = 4 * model_bench.BOLTZMANN * kelvin * sum(r_in_sides)
     total_input = thermal + dac_density
     # exact band integral of the squared gain, on a fine grid
     fine = np.linspace(band / 10, band, 200001)
-    fine_gain = 1e6 / fine if not pole_hz else 1e6 / fine / np.sqrt(1 + (fine / pole_hz) ** 2)
-    gain_power = float(np.trapezoid(fine_gain ** 2, fine))
+    gain_power = float(np.trapezoid(gain(fine) ** 2, fine))
     noise = {"frequency": frequency, "inoise_spectrum": np.full(10, math.sqrt(total_input)),
-             "onoise_spectrum": gain * math.sqrt(total_input)}
+             "onoise_spectrum": gain(frequency) * math.sqrt(total_input)}
     totals = {}
     for side, resistance in zip("pn", r_in_sides):
         share = 4 * model_bench.BOLTZMANN * kelvin * resistance
