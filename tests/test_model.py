@@ -140,6 +140,12 @@ def test_trim_pick_in_both_orders_and_direct_codes():
         trim_calibration.pick_code({}, 0.5)
 
 
+def test_fine_amplitudes_step_a_quarter_db_and_stop_at_full_scale():
+    assert model_run.fine_amplitudes(-1.0) == pytest.approx([-1.5, -1.25, -1.0, -0.75, -0.5])
+    assert model_run.fine_amplitudes(0.0) == pytest.approx([-0.5, -0.25, 0.0])
+    assert model_run.fine_amplitudes(-0.5) == pytest.approx([-1.0, -0.75, -0.5, -0.25, 0.0])
+
+
 def test_garbled_record_fails(tmp_path):
     record = tmp_path / "run.record"
     record.write_text("# cycle ones x1\n0 3 0.0\n1 4\n")

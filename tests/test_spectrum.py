@@ -52,6 +52,44 @@ def test_white_noise_floor_matches_its_variance():
     assert spectrum.sndr_db(record, FS, BAND) == pytest.approx(expected, abs=0.5)
 
 
+def white_noise_sndr(amplitude, sigma):
+    """Known answer: tone power over the in-band bins' share of white noise, Hann window."""
+    band_end = int(BAND / FS * N)
+    bins = band_end + 1 - spectrum.DC_BINS - (2 * spectrum.SIGNAL_HALF_WIDTH + 1)
+    return 10 * math.log10((amplitude ** 2 / 4 * N) / (sigma ** 2 * bins))
+
+
+def test_averaged_spectra_of_four_seeds_give_the_known_ratio():
+    records = [tone(83, 0.5) + np.random.default_rng(seed).normal(0.0, 0.01, N) for seed in range(4)]
+    expected = white_noise_sndr(0.5, 0.01)
+    assert spectrum.averaged_sndr_db(records, FS, BAND) == pytest.approx(expected, abs=0.3)
+    # twice the noise power reads 3 dB lower
+    louder = [tone(83, 0.5) + np.random.default_rng(seed).normal(0.0, 0.01 * math.sqrt(2), N)
+              for seed in range(4)]
+    assert spectrum.averaged_sndr_db(louder, FS, BAND) == pytest.approx(expected - 3.01, abs=0.3)
+
+
+def test_averaging_is_of_power_not_of_decibels():
+    # one quiet and one noisy record: the mean spectrum is ruled by the noisy one, in either order;
+    # a mean of the two figures in dB would read about 5 dB higher
+    quiet = tone(83, 0.5) + np.random.default_rng(1).normal(0.0, 0.001, N)
+    noisy = tone(83, 0.5) + np.random.default_rng(2).normal(0.0, 0.01, N)
+    expected = white_noise_sndr(0.5, 0.01 * math.sqrt(0.5 * (1 + 0.01)))
+    for records in ([quiet, noisy], [noisy, quiet]):
+        assert spectrum.averaged_sndr_db(records, FS, BAND) == pytest.approx(expected, abs=0.6)
+
+
+def test_averaging_nothing_or_a_short_or_garbled_record_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.averaged_sndr_db([], FS, BAND)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.averaged_sndr_db([tone(83, 0.5), tone(83, 0.5)[:100]], FS, BAND)
+    garbled = tone(83, 0.5)
+    garbled[10] = float("nan")
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.averaged_sndr_db([tone(83, 0.5) + 0.001, garbled], FS, BAND)
+
+
 def test_peak_picks_the_largest_in_either_order():
     assert spectrum.peak([55.0, 61.5, 58.0]) == (61.5, 1)
     assert spectrum.peak([58.0, 61.5, 55.0]) == (61.5, 1)

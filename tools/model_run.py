@@ -23,6 +23,10 @@ FULL_SCALE = 0.8
 TONE_BIN = 83            # coherent tone near a third of the band
 SETTLE = 320             # periods before the spectrum's record, start sequence included
 AMPLITUDES_DBFS = [-6.0, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0]
+# around the single-seed peak: spectra of four noise seeds averaged at each amplitude
+FINE_STEP_DB = 0.25
+FINE_REACH_DB = 0.5
+FINE_SEEDS = 4
 JOBS = 1                 # simulations at a time: one core, as every bench in a sign-off gets
 
 # mode: clock period (s), signal band (Hz), half pin
@@ -239,17 +243,63 @@ def sndr_sweeps(executable, work, params, parameters, seed, modes):
     return sweeps
 
 
+def fine_amplitudes(coarse_peak_dbfs):
+    """0.25 dB steps within 0.5 dB of the coarse peak, none above full scale."""
+    steps = int(round(FINE_REACH_DB / FINE_STEP_DB))
+    levels = [coarse_peak_dbfs + FINE_STEP_DB * step for step in range(-steps, steps + 1)]
+    return [level for level in levels if level <= 1e-9]
+
+
+def averaged_sweeps(executable, work, params, parameters, seed, coarse_peaks):
+    """For each mode, (dBFS, SNDR of the mean spectrum, single-seed SNDRs) at each fine amplitude."""
+    runs = []
+    for mode, peak_dbfs in coarse_peaks.items():
+        for index, dbfs in enumerate(fine_amplitudes(peak_dbfs)):
+            for draw in range(FINE_SEEDS):
+                run = Run(f"fine{mode}_{index}_{draw}", mode, SETTLE + spectrum.SAMPLES,
+                          parameters["trim_code"], params,
+                          seed=seed + 1000 * int(mode) + 100 + 10 * index + draw,
+                          amplitude=FULL_SCALE * 10 ** (dbfs / 20))
+                run.dbfs = dbfs
+                runs.append(run)
+    run_all(executable, work, runs)
+
+    sweeps = {}
+    for mode in coarse_peaks:
+        period, band, _ = MODES[mode]
+        sweeps[mode] = []
+        for dbfs in fine_amplitudes(coarse_peaks[mode]):
+            records = [fraction(run.codes) for run in runs if run.mode == mode and run.dbfs == dbfs]
+            singles = [spectrum.sndr_db(record, 1.0 / period, band) for record in records]
+            sweeps[mode].append((dbfs, spectrum.averaged_sndr_db(records, 1.0 / period, band), singles))
+    return sweeps
+
+
 def sndr(executable, work, params, parameters, seed, modes):
     sweeps = sndr_sweeps(executable, work, params, parameters, seed, modes)
 
     print("# noise on: input noise and quantizer noise are estimates from the parameter file")
+    coarse_peaks = {}
     for mode in modes:
         for dbfs, figure, _ in sweeps[mode]:
-            print(f"# {mode} MHz mode, {dbfs:.1f} dBFS: SNDR {figure:.2f} dB")
-        best, index = spectrum.peak([figure for _, figure, _ in sweeps[mode]])
-        if index == len(sweeps[mode]) - 1:
+            print(f"# {mode} MHz mode, {dbfs:.1f} dBFS, one seed: SNDR {figure:.2f} dB")
+        _, index = spectrum.peak([figure for _, figure, _ in sweeps[mode]])
+        coarse_peaks[mode] = sweeps[mode][index][0]
+
+    fine = averaged_sweeps(executable, work, params, parameters, seed, coarse_peaks)
+    for mode in modes:
+        for dbfs, figure, singles in fine[mode]:
+            text = " ".join(f"{single:.2f}" for single in singles)
+            print(f"# {mode} MHz mode, {dbfs:.2f} dBFS, {FINE_SEEDS} seeds: SNDR {figure:.2f} dB "
+                  f"(single seeds {text})")
+        best, index = spectrum.peak([figure for _, figure, _ in fine[mode]])
+        dbfs, _, singles = fine[mode][index]
+        if index == len(fine[mode]) - 1 and dbfs < -1e-9:
             print(f"# {mode} MHz mode: the peak is at the largest amplitude tried")
+        print(f"# {mode} MHz mode: peak at {dbfs:.2f} dBFS, seeds from {min(singles):.2f} "
+              f"to {max(singles):.2f} dB")
         print(f"sndr{mode}_db = {best:.3f}")
+        print(f"sndr{mode}_spread_db = {max(singles) - min(singles):.3f}")
 
 
 def dc_points(mode):

@@ -51,9 +51,24 @@ def power_spectrum(samples):
 
 def sndr_db(samples, sample_rate, bandwidth):
     """SNDR in dB within 0..bandwidth; the tone is the largest in-band bin."""
+    return band_sndr_db(power_spectrum(samples), sample_rate, bandwidth)
+
+
+def averaged_sndr_db(records, sample_rate, bandwidth):
+    """SNDR of the mean of the records' power spectra (one record a noise seed)."""
+    records = list(records)
+    if not records:
+        raise SpectrumError("no records to average")
+    powers = [power_spectrum(record) for record in records]
+    return band_sndr_db(np.mean(powers, axis=0), sample_rate, bandwidth)
+
+
+def band_sndr_db(power, sample_rate, bandwidth):
+    """SNDR in dB of a power spectrum of SAMPLES points within 0..bandwidth."""
     if not 0 < bandwidth <= sample_rate / 2:
         raise SpectrumError("bandwidth must lie between 0 and half the sample rate")
-    power = power_spectrum(samples)
+    if not np.all(np.isfinite(power)):
+        raise SpectrumError("spectrum holds a value that is not finite")
     band_end = int(math.floor(bandwidth / sample_rate * SAMPLES))
     if band_end <= DC_BINS + 2 * SIGNAL_HALF_WIDTH:
         raise SpectrumError("band too narrow for 8192 samples")
