@@ -146,6 +146,21 @@ def test_fine_amplitudes_step_a_quarter_db_and_stop_at_full_scale():
     assert model_run.fine_amplitudes(-0.5) == pytest.approx([-1.0, -0.75, -0.5, -0.25, 0.0])
 
 
+def test_wakeup_checks_refuse_a_dead_or_stuck_final_record():
+    three, four = -1 / 7, 1 / 7
+    live = [-1.0] * 84 + [three, four] * 64
+    model_run.check_alive(live, 84)
+    with pytest.raises(model_run.ModelError, match="not near zero"):
+        model_run.check_alive([-1.0] * 212, 84)
+    # mean zero without code 4 (3 3 3 5), and without code 3 (2 5)
+    with pytest.raises(model_run.ModelError, match="code 4"):
+        model_run.check_alive([-1.0] * 84 + [three, three, three, 3 / 7] * 32, 84)
+    with pytest.raises(model_run.ModelError, match="code 3"):
+        model_run.check_alive([-1.0] * 84 + [-3 / 7, 3 / 7] * 64, 84)
+    with pytest.raises(model_run.ModelError, match="no final record"):
+        model_run.check_alive(live, 212)
+
+
 def test_garbled_record_fails(tmp_path):
     record = tmp_path / "run.record"
     record.write_text("# cycle ones x1\n0 3 0.0\n1 4\n")
@@ -227,3 +242,14 @@ def test_input_noise_density_sets_the_sndr(executable, tmp_path):
     figure = spectrum.sndr_db(model_run.fraction(run.codes), 40e6, 1.25e6)
     expected = 10 * math.log10(amplitude ** 2 / 2 / (6.4e-12 * 1.25e6))
     assert figure == pytest.approx(expected, abs=1.0)
+
+
+def test_model_wakeup_fails_a_stuck_start(executable, tmp_path):
+    # ready held off past the record: d stays at zero, which must not pass as a settled start
+    params = edited(tmp_path, "stuck.params", {"ready_delay": "20e-6"})
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "model_run.py"), "--params",
+                             str(params), "--wakeup", "--work", str(tmp_path / "work")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no live start" in result.stderr
+    assert "settle_us" not in result.stdout

@@ -50,6 +50,25 @@ def test_the_trim_code_scales_the_rc(tmp_path):
     assert readings["high"] == pytest.approx(3 / 7 + ratio * 0.2 / (128 * 0.8), abs=1e-9)
 
 
+def test_the_20_mhz_mode_takes_its_own_r_in(tmp_path):
+    # 50 ns period, R_in twice the replica's: R_in C1 / T as in the 40 MHz mode
+    codes = [5 if k < 190 else 2 for k in range(340)]
+    (tmp_path / "run.log").write_text(LOG)
+    lines = [f" {k * 50e-9:.6e}  {(2 * code - 7) / 7:.10e}" for k, code in enumerate(codes)]
+    (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
+    figures = model_agreement.read_figures(tmp_path / "run.log", model_agreement.RUN_FIGURES)
+    values = model_agreement.read_codes(tmp_path / "codes.txt")
+    readings = model_agreement.transistor_readings(figures, values, "20", r_in_ratio=2.0)
+    ratio = 2 * 27.16 / 50
+    assert readings["high"] == pytest.approx(3 / 7 + ratio * 0.2 / (128 * 0.8), abs=1e-9)
+    assert readings["low"] == pytest.approx(-3 / 7 + ratio * -0.4 / (128 * 0.8), abs=1e-9)
+    # the replica's R_in alone gives half the correction
+    half = model_agreement.transistor_readings(figures, values, "20")
+    assert readings["high"] - 3 / 7 == pytest.approx(2 * (half["high"] - 3 / 7), rel=1e-9)
+    with pytest.raises(model_agreement.AgreementError, match="ratio"):
+        model_agreement.transistor_readings(figures, values, "20", r_in_ratio=-2.0)
+
+
 @pytest.mark.parametrize("first, second", [(0.003, 0.011), (0.011, 0.003)])
 def test_the_worst_window_is_taken_whichever_it_is(first, second):
     transistors = {"high": 0.5 + first, "low": -0.5 - second}

@@ -357,6 +357,7 @@ def main(argv=None):
 
         if wakeup_values is None:
             wakeup_values = model_run.wakeup_run(executable, work, params, parameters)
+            model_run.check_alive(wakeup_values, model_run.WAKEUP_FINAL)
             settle, final = plot_wakeup(out / "wakeup.png", wakeup_values, "model")
             rows.append(("wakeup.png", label, f"noise off; settled at {settle:.3f} us", digest(params)))
             notes.append("The wake-up plot is from the model, not from a wakeup bench run.")

@@ -4,7 +4,7 @@
 Runs after a DC bench's transistor run, in its folder. It reads the run's codes, x1 at the window
 edges, trim code and register delay, runs the block runs at the same corner with that trim code and
 register delay, runs the model through the same input with its noise off, corrects both averages
-for x1's change across each window, and prints model_diff_pct, the worst difference in % of FS.
+for x1's change across each window (R_in C1 in the run's mode on both sides), and prints model_diff_pct, the worst difference in % of FS.
 A mismatch sample prints no agreement figure and runs nothing.
 """
 
@@ -81,11 +81,14 @@ def run_header(directory, blocks):
     return header
 
 
-def transistor_readings(figures, values, mode):
-    """Corrected window averages of the transistor run, by window name."""
+def transistor_readings(figures, values, mode, r_in_ratio=1.0):
+    """Corrected window averages of the transistor run, by window name. The trim replica's mode
+    pins select the 40 MHz mode, so r_in_ratio carries its R_in C1 over to the run's mode."""
     period, _, _ = model_run.MODES[mode]
     code = figures["trim_code"]
-    rc = figures["trim_rc_ns"] * 1e-9 * (19 + code) / TRIM_UNITS_AT_CODE_6
+    if not 0.5 < r_in_ratio < 4:
+        raise AgreementError(f"R_in ratio {r_in_ratio} of the mode against 40 MHz is out of range")
+    rc = figures["trim_rc_ns"] * 1e-9 * (19 + code) / TRIM_UNITS_AT_CODE_6 * r_in_ratio
     readings = {}
     for name, (first, last) in WINDOWS[mode]["windows"].items():
         if last >= len(values):
@@ -137,7 +140,6 @@ def main(argv=None):
     try:
         figures = read_figures(directory / "run.log", RUN_FIGURES)
         values = read_codes(directory / "codes.txt")
-        transistors = transistor_readings(figures, values, args.mode)
 
         blocks = directory / "blocks"
         blocks.mkdir(exist_ok=True)
@@ -148,6 +150,8 @@ def main(argv=None):
             register_delay_value=figures["register_delay_ns"] * 1e-9, noise=False)
         params = blocks / "model.params"
         model_bench.write_parameters(params, parameters, parameters["_notes"])
+        r_in_ratio = parameters[f"r_in_{args.mode}"] / parameters["r_in_40"]
+        transistors = transistor_readings(figures, values, args.mode, r_in_ratio)
         model = model_readings(params, args.mode, blocks / "model")
         difference = worst_difference_pct(transistors, model)
     except (AgreementError, model_bench.BlockError, model_run.ModelError,

@@ -431,6 +431,22 @@ def settle_periods(values, release, first_final, window=WAKEUP_WINDOW, tolerance
     return int(settled), float(final)
 
 
+def check_alive(values, first_final, tolerance=WAKEUP_TOLERANCE):
+    """The wake-up bench's checks on the final record: its mean within tolerance of zero, and
+    codes 3 and 4 each at least a quarter of it, as a live modulator at zero input alternates them."""
+    record = np.asarray(values, dtype=float)[first_final:]
+    if record.size == 0:
+        raise ModelError("no final record")
+    final = record.mean()
+    if abs(final) > tolerance:
+        raise ModelError(f"final value {final:.4f} of FS is not near zero: no live start")
+    for code in (3, 4):
+        count = int(np.count_nonzero(np.abs(record - (2 * code - 7) / 7) < 1e-9))
+        if 4 * count < record.size:
+            raise ModelError(f"code {code} fills {count} of the {record.size} final records: "
+                             "no live start")
+
+
 def wakeup_run(executable, work, params, parameters, cycles=WAKEUP_CYCLES):
     """Zero-input wake-up in the 40 MHz mode, noise off; the record in fractions of FS."""
     if RELEASE != WAKEUP_RELEASE * MODES[WAKEUP_MODE][0]:
@@ -442,6 +458,7 @@ def wakeup_run(executable, work, params, parameters, cycles=WAKEUP_CYCLES):
 
 def wakeup(executable, work, params, parameters):
     values = wakeup_run(executable, work, params, parameters)
+    check_alive(values, WAKEUP_FINAL)
     periods, final = settle_periods(values, WAKEUP_RELEASE, WAKEUP_FINAL)
     period = MODES[WAKEUP_MODE][0]
     print(f"# noise off, zero input, 40 MHz mode; final value over the {values.size - WAKEUP_FINAL} "
