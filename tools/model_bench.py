@@ -1328,14 +1328,15 @@ def main(argv=None):
                             capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     figures = [line for line in result.stdout.splitlines()
-               if re.match(r"^sndr(40|20)_db = ", line)]
+               if re.match(r"^sndr(40|20)_(db|spread_db) = ", line)]
     for line in result.stdout.splitlines():
         print(line if line in figures or line.startswith("#") else f"# {line}")
     if result.returncode != 0:
         print(f"model_bench: tools/model_run.py exited with {result.returncode}", file=sys.stderr)
         return 1
-    if len(figures) != 2:
-        print("model_bench: tools/model_run.py printed no sndr40_db and sndr20_db", file=sys.stderr)
+    if len(figures) != 4:
+        print("model_bench: tools/model_run.py printed no SNDR and spread in both modes",
+              file=sys.stderr)
         return 1
     return 0
 
