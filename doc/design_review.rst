@@ -262,10 +262,14 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
        of the nominal parameters give 61.4 to 63.3 dB at 40 MHz, and the peak sits on the overload
        edge (-1 dBFS 60.5 dB, -0.5 dBFS 58.1 dB, 0 dBFS 44 dB at tt).
      - high
-     - Not mended yet: power spectra averaged over at least four seeds at each amplitude, in steps of
-       0.25 dB, with the spread printed.
-     - sndr rows; a known-answer test of the averaging
-     - pending (sndr_40, sndr_20)
+     - Mended. After a single-seed search over seven amplitudes, the model averages the power
+       spectra of four noise seeds at each amplitude within 0.5 dB of that peak, in steps of 0.25 dB,
+       and prints the peak of the mean spectra with the seeds' spread there (sndr40_spread_db,
+       sndr20_spread_db).
+     - tests/test_spectrum.py (known tone and white noise over four seeds, twice the noise, power
+       averaged rather than decibels in either order, short and garbled records);
+       tests/test_model.py (the amplitude grid); sndr rows
+     - mended
    * - D2
      - The model's block runs read the inner thresholds 9 to 11 mV inward in the 40 MHz mode, while
        the comparator bench prints 5 mV at most. Nominal thresholds take the tt model from 60.3 to
@@ -321,17 +325,18 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
        whose mode pins select the 40 MHz mode, so its charge-balance correction is half the
        model's (about 0.05% of FS).
      - low
-     - Not mended yet: the 20 MHz R_in on both sides, with a test in that mode.
-     - model_agreement_20
-     - pending (agreement_20_correction)
+     - Mended. The transistor side carries the replica's R_in C1 over to the run's mode by the ratio
+       of R_in between the modes that the block runs measure at the same corner.
+     - tests/test_model_agreement.py (20 MHz mode: twice the replica's correction); model_agreement_20
+     - mended
    * - D9
      - The model's wake-up passes a dead modulator: with ready held off, d stays at zero and the
        run reports a settled final of -1.0 at 0.025 us.
      - medium
-     - Not mended yet: the wake-up bench's checks (final near zero, codes 3 and 4 present) in the
-       model's runner, with a test of a stuck start.
-     - a test with a stuck start
-     - pending (model_wakeup_checks)
+     - Mended. The model's wake-up refuses a final record whose mean lies more than 1% of FS from
+       zero or in which code 3 or code 4 fills under a quarter, as the wake-up bench does.
+     - tests/test_model.py (a dead and a stuck record; the model with ready held off fails)
+     - mended
    * - D10
      - The block runs' check on the R_in resistors' noise was widened from 1.3 to 2 of 4kT R_in
        after one ff sample read 1.47, without a cause.

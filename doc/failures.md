@@ -292,6 +292,15 @@ pointer updated on the rising edge from the registered code saved at most 12% in
 its scatter from codes that diverge with any netlist change, so the routed netlist stays. The cost
 is on the pending list.
 
+A later trial replaced the 51 cells with an event-driven stand-in for the long DC runs: one ngspice
+digital look-up table per cell output holding its truth table, flip-flops, bridges at the ports and
+the cells' Liberty input capacitance on each input. Its combinational network rotated and counted as
+the RTL for every pointer and level. On a 2.6 us cut of dc40 at tt (release, hold, ramp to +50% FS
+and 40 cycles there) it took 392 s of CPU against 346 s for the kit cells on the same machine, with
+every core busy. So the logic's cost does not lie in evaluating its transistors; the likeliest
+remaining cause, not yet measured, is the time steps that its output edges force, which a stand-in
+with edges of its own keeps. The trial was not kept.
+
 ## Block runs: a clocked transient of the whole modulator
 
 The first block runs measured the thresholds, the DAC units and the register delay in two clocked
