@@ -176,11 +176,12 @@ the row names.
 | Drawn first integrator: DRC, LVS, op-amp 1 margin | 50 deg | 63.0 / 68.1 deg (-40 / 85 C) | 62.0 deg (ss, -40 C) | extracted | 3e3a17c | met |
 
 On the nominal parameter file, which holds the design values and no corner, the model gives the
-figures below. They come from commit 9865527, not from a sign-off, and stand for no corner.
+figures below. They come from commit 9865527 (the SNDR line from commit 991f844), not from a
+sign-off, and stand for no corner.
 
 | Figure | 40 MHz | 20 MHz | Command | CPU |
 |---|---|---|---|---|
-| Peak SNDR, noise on (estimate), seed 1 | 63.3 dB at -1 dBFS | 62.7 dB at -1 dBFS | `make model` | 24.5 s |
+| Peak SNDR, noise on (estimate), mean spectrum of four seeds, seeds' spread | 62.4 dB at -1 dBFS, 62.0 to 62.7 | 62.1 dB at -1 dBFS, 62.0 to 62.3 | `make model` | 95 s |
 | DC error at +-50% FS, corrected for x1's change | 0.148% FS | 0.146% FS | `make model-dc` | 0.5 s |
 | Wake-up, 32-cycle average within 1% FS, noise off | 1.275 us | | `tools/model_run.py --wakeup` | with the transfer |
 | Largest error of a 128-cycle average from -70 to +70% FS in 5% steps, noise off | 0.31% FS | 0.31% FS | `tools/model_run.py --transfer` | 11.9 s, with the wake-up |

@@ -58,7 +58,7 @@ The simulations run one at a time, on one core, as every bench of a sign-off doe
 
 | Option | Runs | Figures |
 |---|---|---|
-| `--sndr` | a tone at bin 83 of 8192 at -6, -3, -2, -1.5, -1, -0.5 and 0 dBFS in each mode, 320 periods of settling, noise on | sndr40_db, sndr20_db (peak, Hann window, 1.25 MHz and 625 kHz bands) |
+| `--sndr` | a tone at bin 83 of 8192 at -6, -3, -2, -1.5, -1, -0.5 and 0 dBFS in each mode with one seed, then four seeds at each amplitude within 0.5 dB of that peak in 0.25 dB steps (none above 0 dBFS), 320 periods of settling, noise on | sndr40_db, sndr20_db (peak of the four seeds' mean power spectra, Hann window, 1.25 MHz and 625 kHz bands); sndr40_spread_db, sndr20_spread_db (largest less smallest single-seed figure at that peak) |
 | `--dc` | the DC benches' timing (release at 0.1 us, ramps to +50% and -50% FS, 128-period windows), noise off | dcM.high_average, dcM.high_corrected, the same for low, x1 at each window's ends, dcM.error_pct |
 | `--wander` | 13 DC levels from -70 to +70% FS, 256 periods settled, 1024 recorded, noise off | wanderM.LEVEL_pct |
 | `--transfer` | DC levels from -70 to +70% FS in 5% steps, each ramped in from zero over 16 periods after the DC benches' hold, 4 periods settled, 128 averaged, noise off | transferM.LEVEL_average, transferM.error_pct |
@@ -74,7 +74,7 @@ code enters the DAC registers and where the code after the window does.
 
 | Run | Figure | CPU |
 |---|---|---|
-| `make model` (seed 1) | peak SNDR 63.3 dB at -1 dBFS (40 MHz), 62.7 dB at -1 dBFS (20 MHz), estimate with noise | 24.5 s, both modes |
+| `make model` (base seed 1) | peak SNDR of the mean spectrum of four seeds 62.4 dB at -1 dBFS (40 MHz, seeds 62.0 to 62.7), 62.1 dB at -1 dBFS (20 MHz, seeds 62.0 to 62.3), estimate with noise; commit 991f844 | 95 s, both modes |
 | `make model-dc` | DC error 0.148% FS (40 MHz), 0.146% FS (20 MHz), corrected; op-amp 1's 55 dB of gain | 0.5 s |
 | `make model-wander` | table below | 9.2 s |
 | `make dwa-bench` | failures = 0; the spread units move the DC averages by at most 0.005% FS against a bound of 0.039% | 2.1 s |
