@@ -24,6 +24,9 @@ if trim_code > 15
 end
 echo "trim_rc_ns = $&trim_rc_ns"
 echo "trim_code = $&trim_code"
+* R_in C1 at the chosen code, for the benches' charge-balance corrections
+let trim_rc_at_code = trim_rc * (19 + trim_code) / 25
+set trim_rc_seconds = "$&trim_rc_at_code"
 alterparam trim = $&trim_code
 reset
 .endc

@@ -1,5 +1,6 @@
 """Known-answer runs of the benches' own measurements on a programmed output code."""
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -15,10 +16,12 @@ CYCLE = "floor(time/{period} - 0.5)"
 EVERY_FOURTH = f"(({CYCLE}) - 4*floor(({CYCLE})/4) == 0)"
 
 
-def run_deck(tmp_path, bench, code, drop=None, ready="0.3u", cell_step="0.2u", bit_delay="0.4n"):
+def run_deck(tmp_path, bench, code, drop=None, ready="0.3u", cell_step="0.2u", bit_delay="0.4n",
+             x2_shift="0"):
     """Run a bench with the stand-in fixture and return its figures."""
     fixture = (FIXTURE.read_text().replace("BITDELAY", bit_delay).replace("CODE", f"({code})")
-               .replace("READY", ready).replace("CELLSTEP", cell_step))
+               .replace("READY", ready).replace("CELLSTEP", cell_step)
+               .replace("X2SHIFT", f"({x2_shift})"))
     if drop:
         fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith(drop))
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
@@ -138,6 +141,47 @@ def test_wakeup_needs_ready(tmp_path):
     figures = run_deck(tmp_path, "wakeup", code, ready="9u")
     assert "settle_us" not in figures
     assert "ready_us" not in figures
+
+
+# the stand-in's x1 on the falling edges that bound the final record, and R_in C1 / T from its
+# trim search
+X1_FINAL_CHANGE = 0.6 * (math.sin(2 * math.pi * 1e6 * 5.2875e-6) - math.sin(2 * math.pi * 1e6 * 2.0875e-6))
+RC_OVER_PERIOD = 40e-9 / 25e-9
+
+
+def wakeup_with_two_odd_codes(record_low, record_high):
+    """Code 0 until 0.9875 us, then 3 and 4 alternately, but record record_low reads 3 in place of
+    4 and record record_high 4 in place of 3."""
+    cycle = CYCLE.format(period=25e-9)
+    return (f"time < 0.9875u ? 0 : (({cycle}) == {record_low - 1} ? 3 : "
+            f"(({cycle}) == {record_high - 1} ? 4 : {ALTERNATING}))")
+
+
+def test_wakeup_corrects_the_final_value_for_x1(tmp_path):
+    # one 4 short in the final record: -2/7 over 128 records, plus x1's change over C1's charge
+    figures = run_deck(tmp_path, "wakeup", wakeup_with_two_odd_codes(150, 61))
+    expected = -2 / 7 / 128 + RC_OVER_PERIOD * X1_FINAL_CHANGE / (128 * 0.8)
+    assert figures["x1_final_change_v"] == pytest.approx(X1_FINAL_CHANGE, abs=1e-4)
+    assert figures["final_value"] == pytest.approx(expected, abs=2e-6)
+    # against the corrected final (+0.20% FS), the windows that hold record 150 read 1.09% off
+    # and those that hold record 61 0.69%: the last bad window ends at record 181. Without the
+    # correction, or with its sign swapped, the windows of record 61 fail instead (ending at 92).
+    assert figures["settle_us"] == pytest.approx((181 + 1 - 4) * 0.025, abs=1e-6)
+
+
+def test_wakeup_needs_the_trim_rc(tmp_path):
+    figures = run_deck(tmp_path, "wakeup", wakeup_with_two_odd_codes(150, 61), drop="set trim_rc")
+    assert "final_value" not in figures
+    assert "settle_us" not in figures
+
+
+@pytest.mark.parametrize("shift", [0.05, -0.05])
+def test_wakeup_idle_margin_takes_the_worse_sign(tmp_path, shift):
+    # x2 is 0.2 V peak around the shift, and the final record's rising edges include both peaks
+    figures = run_deck(tmp_path, "wakeup", f"time < 0.9875u ? 0 : {ALTERNATING}", x2_shift=str(shift))
+    assert figures["x2_edge_max_v"] == pytest.approx(0.2 + shift, abs=2e-4)
+    assert figures["x2_edge_min_v"] == pytest.approx(-0.2 + shift, abs=2e-4)
+    assert figures["idle_margin_mv"] == pytest.approx(-50.0, abs=0.2)
 
 
 def test_power_reads_each_mode_from_its_own_window(tmp_path):

@@ -29,11 +29,11 @@ Vbit4 xdut.bit4 0 pulse(0 {vdd} {period/2 + BITDELAY + 4*0.1n} 100p 100p {period
 Vbit5 xdut.bit5 0 pulse(0 {vdd} {period/2 + BITDELAY + 5*0.1n} 100p 100p {period-100p} {2*period})
 Vbit6 xdut.bit6 0 pulse(0 {vdd} {period/2 + BITDELAY + 6*0.1n} 100p 100p {period-100p} {2*period})
 
-* integrator outputs: 0.6 V differential peak on x1, 0.2 V on x2
+* integrator outputs: 0.6 V differential peak on x1, 0.2 V on x2 around X2SHIFT
 Vx1p xdut.x1p 0 sin(0.8 0.3 1Meg)
 Vx1n xdut.x1n 0 sin(0.8 -0.3 1Meg)
-Vx2p xdut.x2p 0 sin(0.8 0.1 1Meg)
-Vx2n xdut.x2n 0 sin(0.8 -0.1 1Meg)
+Vx2p xdut.x2p 0 sin({0.8 + X2SHIFT/2} 0.1 1Meg)
+Vx2n xdut.x2n 0 sin({0.8 - X2SHIFT/2} -0.1 1Meg)
 Rinp input_p 0 1k
 Rinn input_n 0 1k
 
@@ -73,3 +73,8 @@ Vcells cells_supply 0 1.8
 Vngate cells_ngate 0 pwl(0 1.005 CELLSTEP 1.005 {CELLSTEP + 1n} 1.0)
 Vpgate cells_pgate 0 pwl(0 0.795 CELLSTEP 0.795 {CELLSTEP + 1n} 0.8)
 Xdut cells_ngate cells_pgate cells_supply okaloop_stand_in
+
+* what the trim search leaves for the benches: R_in C1 at the chosen code, 1.6 periods
+.control
+set trim_rc_seconds = 40e-9
+.endc
