@@ -9,13 +9,13 @@ Vtrim_top trim_top 0 0.8
 Vtrim_high trim_high 0 {vdd}
 
 .control
-* R C from the replica's pole; code 6 gives 25 of the bank's 50 fF units and each step one more.
+* R C from the replica's pole; code 6 gives 20 of the bank's 62.8 fF units and each step one more.
 * The target is the product at tt, 27 C, code 6, where the loop coefficients were set.
 let trim_target = 27.16e-9
 ac lin 1 1meg 1meg
 let trim_rc = imag(v(trim_drive) / v(trim_virtual)) / (2 * pi * 1e6)
 let trim_rc_ns = trim_rc * 1e9
-let trim_code = floor(25 * trim_target / trim_rc - 19 + 0.5)
+let trim_code = floor(20 * trim_target / trim_rc - 14 + 0.5)
 if trim_code < 0
   let trim_code = 0
 end
@@ -25,7 +25,7 @@ end
 echo "trim_rc_ns = $&trim_rc_ns"
 echo "trim_code = $&trim_code"
 * R_in C1 at the chosen code, for the benches' charge-balance corrections
-let trim_rc_at_code = trim_rc * (19 + trim_code) / 25
+let trim_rc_at_code = trim_rc * (14 + trim_code) / 20
 set trim_rc_seconds = "$&trim_rc_at_code"
 alterparam trim = $&trim_code
 reset

@@ -92,16 +92,18 @@ set x0 0
 set y 0
 set gap 100
 
-# C1 banks: columns of two 50 fF units. The order from the middle out is the
-# same on both sides, so every bank keeps its centroid at the middle; the
-# odd columns sit in a centre block weighted to zero.
-set unit 4.85
+# C1 banks: columns of two 62.8 fF units. The order from the middle out is the
+# same on both sides, so the outer columns keep each bank's centroid at the
+# middle. The centre block holds one pair of each bank's fixed part and bit 1
+# and its bit-0 unit; with one odd unit a bank it can only come to within half
+# a unit-pitch of zero (0.14 um over a bank of 29 units).
+set unit 5.44
 set pair [mim_cell $unit $unit 2]
 set single [mim_cell $unit $unit 1]
 set spare [mim_cell $unit $unit 1 1]
 set spares [mim_cell $unit $unit 2 1]
-set outer {F p F n B3 p B3 n F p F n B2 p B2 n F p F n B3 p B3 n F p F n}
-set centre {B1 n F p B0 p F1 p F1 n B0 n F n B1 p}
+set outer {F p F n B3 p B3 n F p F n B2 p B2 n F p F n B3 p B3 n}
+set centre {B0 n B1 p F n F p B1 n B0 p}
 set left {}
 foreach {bit side} $outer {
     set left [linsert $left 0 [list $bit $side]]
@@ -117,8 +119,8 @@ lappend columns {D -}
 
 lassign [lindex $cells($pair) 2] px1 py1 px2 py2
 lassign [lindex $cells($single) 2] sx1 sy1 sx2 sy2
-# 8 um pitch leaves the 1.2 um bottom-plate spacing and room for the risers
-set pitch [um 8]
+# 8.6 um pitch leaves the 1.2 um bottom-plate spacing and room for the risers
+set pitch [um 8.6]
 set column_top [expr {$y + $py2 - $py1}]
 set x [expr {$x0 - $px1}]
 set index 0
@@ -135,7 +137,6 @@ foreach column $columns {
     }
     switch $bit {
         F {lappend plates bottom $plate}
-        F1 {lappend plates bottom $plate}
         B3 {lappend plates bottom ${bank}_switched3}
         B2 {lappend plates bottom ${bank}_switched2}
         B1 {lappend plates bottom ${bank}_switched1}
@@ -143,7 +144,7 @@ foreach column $columns {
     }
     if {$bit eq "D"} {
         place $spares c1_dummy$index $x [expr {$column_top - $py2}] {joined vss}
-    } elseif {$bit eq "F1" || $bit eq "B0"} {
+    } elseif {$bit eq "B0"} {
         set upper [expr {$column_top - $sy2}]
         place $single c1_${side}_$index $x $upper $plates
         # 2 um below: bottom plates of different nets need 1.2 um
@@ -207,7 +208,7 @@ foreach side {p n} {
 lappend items [nmos xnho 2 0.15 outp hold outn nfet_01v8_lvt]
 lappend items [nmos xnhv 2 0.15 vgp hold vgn nfet_01v8_lvt]
 foreach side {p n} plate {outn outp} {
-    foreach bit {0 1 2 3} w {1 2 4 8} {
+    foreach bit {0 1 2 3} w {1.25 2.5 5 10} {
         lappend items [nmos xc1${side}_xn$bit $w 0.15 xc1${side}_switched$bit trim$bit $plate nfet_01v8_lvt]
     }
 }
@@ -224,7 +225,7 @@ foreach side {p n} {
 lappend items [pmos xpho 4 0.35 outp hold_b outn pfet_01v8_lvt]
 lappend items [pmos xphv 4 0.35 vgp hold_b vgn pfet_01v8_lvt]
 foreach side {p n} plate {outn outp} {
-    foreach bit {0 1 2 3} w {2 4 8 16} {
+    foreach bit {0 1 2 3} w {2.5 5 10 20} {
         lappend items [pmos xc1${side}_xp$bit $w 0.35 xc1${side}_switched$bit trim${bit}_b $plate pfet_01v8_lvt]
     }
 }

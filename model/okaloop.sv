@@ -238,8 +238,8 @@ module okaloop #(
 
     function automatic void derivative();
         real c1, c2, wp1, wp2, j1, x1_local, vg2, j2;
-        c1 = c1_file * (19.0 + trim_now) / (19.0 + trim_code);
-        c2 = c2_file * (19.0 + trim_now) / (19.0 + trim_code);
+        c1 = c1_file * (14.0 + trim_now) / (14.0 + trim_code);
+        c2 = c2_file * (14.0 + trim_now) / (14.0 + trim_code);
         wp1 = 2.0 * 3.14159265358979 * opamp1_gbw[mode] / opamp1_gain[mode];
         wp2 = 2.0 * 3.14159265358979 * opamp2_gbw[mode] / opamp2_gain[mode];
 

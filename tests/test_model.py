@@ -134,8 +134,8 @@ def test_trim_pick_in_both_orders_and_direct_codes():
     assert trim_calibration.pick_code(dict(reversed(list(readings.items()))), 0.75) == 5
     assert trim_calibration.pick_code({1: 0.5, 2: 0.7}, 0.6) == 1
     assert trim_calibration.direct_code(1.0) == 6
-    assert trim_calibration.direct_code(0.735) == 15
-    assert trim_calibration.direct_code(1.31) == 0
+    assert trim_calibration.direct_code(0.735) == 13
+    assert trim_calibration.direct_code(1.31) == 1
     with pytest.raises(model_run.ModelError):
         trim_calibration.pick_code({}, 0.5)
 

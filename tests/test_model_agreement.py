@@ -46,7 +46,7 @@ def test_the_trim_code_scales_the_rc(tmp_path):
     figures = model_agreement.read_figures(tmp_path / "run.log", model_agreement.RUN_FIGURES)
     values = model_agreement.read_codes(tmp_path / "codes.txt")
     readings = model_agreement.transistor_readings(figures, values, "40")
-    ratio = 27.16 / 25 * 30 / 25
+    ratio = 27.16 / 25 * 25 / 20
     assert readings["high"] == pytest.approx(3 / 7 + ratio * 0.2 / (128 * 0.8), abs=1e-9)
 
 

@@ -24,7 +24,7 @@ WINDOWS = model_run.DC_TIMING
 TARGETS = {"high": 0.5, "low": -0.5}
 RUN_FIGURES = ["trim_code", "trim_rc_ns", "register_delay_ns", "x1_high_start", "x1_high_end",
                "x1_low_start", "x1_low_end"]
-TRIM_UNITS_AT_CODE_6 = 25  # C1's 50 fF units at code 6; each code adds one to 19
+TRIM_UNITS_AT_CODE_6 = 20  # C1's 62.8 fF units at code 6; each code adds one to 14
 
 
 class AgreementError(RuntimeError):
@@ -85,7 +85,7 @@ def transistor_readings(figures, values, mode):
     """Corrected window averages of the transistor run, by window name."""
     period, _, _ = model_run.MODES[mode]
     code = figures["trim_code"]
-    rc = figures["trim_rc_ns"] * 1e-9 * (19 + code) / TRIM_UNITS_AT_CODE_6
+    rc = figures["trim_rc_ns"] * 1e-9 * (TRIM_UNITS_AT_CODE_6 - 6 + code) / TRIM_UNITS_AT_CODE_6
     readings = {}
     for name, (first, last) in WINDOWS[mode]["windows"].items():
         if last >= len(values):

@@ -124,9 +124,9 @@ def parse_parameters(path):
 
 
 def rc_over_period(parameters, mode, trim_code=None):
-    """R_in C1 / T in a mode at a trim code (C1 scales with its 19 + code units)."""
+    """R_in C1 / T in a mode at a trim code (C1 scales with its 14 + code units)."""
     code = parameters["trim_code"] if trim_code is None else trim_code
-    c1 = parameters["c1"] * (19 + code) / (19 + parameters["trim_code"])
+    c1 = parameters["c1"] * (14 + code) / (14 + parameters["trim_code"])
     return parameters[f"r_in_{mode}"] * c1 / MODES[mode][0]
 
 

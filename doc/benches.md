@@ -13,11 +13,13 @@ layout` builds it); every other block is simulated as its schematic with estimat
 
 Every bench that contains the loop filter first measures a replica of one R_in bank and one C1 bank
 at code 6 by AC at 1 MHz, at the corner and temperature of the run, and picks the code that brings
-the product back to its value at tt, 27 C (27.16 ns). C1 has 25 units of 50 fF at code 6 and gains
-one unit for each step, so the code is round(25 x 27.16 ns / RC - 19), clamped to 0..15. The bench
-then sets the trim pins with `alterparam` and `reset`, which keeps the run's mismatch sample, and
-prints trim_rc_ns and trim_code. The replica has its own mismatch draw, a few tenths of a percent
-against 4% trim steps. The product's own calibration from d[6:0] (see Trim calibration) is shown on
+the product back to its value at tt, 27 C (27.16 ns). C1 has 20 units of 62.8 fF at code 6 and gains
+one unit for each step, so the code is round(20 x 27.16 ns / RC - 14), clamped to 0..15. Code 0
+reaches 1.43 of the nominal product and code 15 reaches 0.69. The bench then sets the trim pins with
+`alterparam` and `reset`, which keeps the run's mismatch sample, and prints trim_rc_ns and
+trim_code. It also leaves R_in C1 at the chosen code in the variable trim_rc_seconds for the
+benches' charge-balance corrections. The replica has its own mismatch draw, a few tenths of a
+percent against 5% trim steps. The product's own calibration from d[6:0] (see Trim calibration) is shown on
 the model; the benches keep the replica search, which costs one AC point.
 
 | Corner | RC at code 6 | Code |
@@ -45,7 +47,7 @@ mode stand-in gates add their off capacitance to it: it reads about 0.4% high (2
 | xfer40, xfer20 | The same at -70, -35, 0, +35 and +70% of full scale, each level ramped in over 16 cycles and settled for 4, worst of the five; the first ramp starts at 0.8 us (40 MHz) and 1.2 us (20 MHz), once the integrators are free at tt. | error_pct |
 | pm | Middlebrook double injection at the loop breaks that the blocks bring out: each integrator's op-amp outputs against its loads (differential and common-mode loops) and the bias block's V-to-I amplifier against the mirror gates, both modes, on real bias blocks, with the real quantizer as op-amp 2's load. | int1_40_deg, int1_20_deg, int2_40_deg, int2_20_deg, aux_min_deg |
 | startup | The bias after a 10 us supply ramp and after power-down release, every output loaded as in the modulator. | bias_settle_us |
-| wakeup | Release at zero differential input, 40 MHz mode. The final value is the mean of the 128 cycles after the 2 us mark. It must lie within 1% of FS of zero, codes 3 and 4 must each fill a quarter of that record, ready must rise, and one DAC1 unit's current must be within 1% of its final value from the start of the first 32-cycle window that stays within 1% of FS. | settle_us, ready_us |
+| wakeup | Release at zero differential input, 40 MHz mode. The final value is the mean of the 128 cycles after the 2 us mark, corrected for x1's change across that record (charge balance on C1, x1 on the falling edges that bound it, R_in C1 from the trim search), so a record one code unit short does not move it by 0.22% of FS. It must lie within 1% of FS of zero, codes 3 and 4 must each fill a quarter of that record, ready must rise, and one DAC1 unit's current must be within 1% of its final value from the start of the first 32-cycle window that stays within 1% of FS. The 32-cycle windows themselves are plain averages. The bench also prints x2 at the 128 rising clk edges of the final record (largest and smallest) and the idle margin, the smaller distance of those peaks from the +-0.2 V thresholds, together with the means of x1 and x2 over that record. | settle_us, ready_us, final_value, x2_edge_max_v, x2_edge_min_v, idle_margin_mv |
 | power | Supply power with a -6 dBFS tone, averaged over 60 cycles from 1 us after power-down release in each mode. | p40_mw, p20_mw |
 | comparator | The quantizer alone, driven through 200 Ohm at the common mode that op-amp 2 delivers and 30 mV either side, both modes at their own clock, each output loaded by a register, reltol 1e-4. Each threshold is bracketed by successive approximation to 2 mV; then a stair climbs 3 mV over each bracket's middle after a low decision and descends 3 mV under it after a high one, so every decision must be clean in both directions, and the decision time is the worse of rising and falling q. | offset_max_mv, decision_ns |
 | fullscale | The bias, two R_in banks and DAC1 at code 7 into 0.8 V virtual grounds: full scale against 0.8 V in both modes, and its four terms. | error_pct, error20_pct |
