@@ -34,7 +34,9 @@ meas tran x1n_final_end find v(xdut.x1n) at=5.2875u
 let x1_final_start = x1p_final_start - x1n_final_start
 let x1_final_end = x1p_final_end - x1n_final_end
 
-* x2 at each rising edge of the clk pin within the final record, where the comparators decide
+* x2 at each rising edge of the clk pin within the final record, where the comparators decide.
+* Their averaging arms pass x2 on to the latch about 1.5 to 1.8 ns late, so a decision near a
+* threshold can differ from the sign that x2 shows here by about 10 mV.
 let supply = v(vdd)[0]
 set supply_volts = "$&supply"
 let vhalf = supply / 2

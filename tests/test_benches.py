@@ -223,3 +223,37 @@ def test_dc_gives_no_register_delay_without_bit_edges(tmp_path):
     figures = run_deck(tmp_path, "dc40", "3", drop="Vbit")
     assert "register_delay_ns" not in figures
     assert "error_pct" in figures
+
+
+def run_trim_search(tmp_path, rc):
+    """benches/trim.inc's search with its replica swapped for an ideal R_in and C1 of product rc."""
+    text = (ROOT / "benches" / "trim.inc").read_text()
+    replica = [line for line in text.splitlines() if line.startswith(("Xtrim_resistor", "Xtrim_capacitor"))]
+    assert len(replica) == 2
+    for line in replica:
+        text = text.replace(line, "")
+    text = text.replace("alterparam trim = $&trim_code\n", "").replace("reset\n", "")
+    text = text.replace(".endc", 'echo "trim_rc_seconds = $trim_rc_seconds"\n.endc')
+    deck = "\n".join(["trim search on an ideal replica", ".param vdd=1.8", text,
+                      "Rreplica trim_drive trim_virtual 20k", f"Creplica trim_virtual trim_top {rc / 20e3}",
+                      ".end"])
+    path = tmp_path / "trim.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
+                            timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"([a-z_]+) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# R C at code 6, then the code: round(20 x 27.16 ns / RC - 14) within 0..15, and R C at that code,
+# (14 + code) / 20 of the product at code 6
+@pytest.mark.parametrize("rc_ns, code", [(27.16, 6), (36.0, 1), (20.0, 13), (45.0, 0), (15.0, 15)])
+def test_trim_search_picks_the_code_and_scales_the_product(tmp_path, rc_ns, code):
+    figures = run_trim_search(tmp_path, rc_ns * 1e-9)
+    assert figures["trim_rc_ns"] == pytest.approx(rc_ns, rel=1e-4)
+    assert figures["trim_code"] == code
+    assert figures["trim_rc_seconds"] == pytest.approx(rc_ns * 1e-9 * (14 + code) / 20, rel=1e-4)

@@ -29,16 +29,17 @@ level must be set from the references to within about 1%.
 `make trim-calibration` runs the procedure on the real-number model with the nominal parameters,
 C1 and C2 scaled to the RC extremes of the kit, and compares the code with the direct RC search
 (the code whose R_in C1 is nearest the nominal product at code 6, as the benches' replica search
-does). The run below is from the 40 MHz mode, one seed per RC factor, and took 81 CPU seconds.
+does). The run below is from the 40 MHz mode with the C1 and C2 banks of 14 fixed and 1, 2, 4, 8
+switched units of 62.8 fF, one seed per RC factor, and took 110 CPU seconds.
 
 | RC factor | Code found from d[6:0] | Direct RC search | Readings at codes 0, 6, 15 |
 |---|---|---|---|
-| 0.735 | 15 | 15 | 8.25, 2.08, 0.753 |
-| 1.0 | 6 | 6 | 1.57, 0.781, 0.311 |
-| 1.31 | 0 | 0 | 0.769, 0.313, 0.302 |
+| 0.735 | 13 | 13 | 5.34, 2.08, 0.570 |
+| 1.0 | 6 | 6 | 4.33, 0.781, 0.304 |
+| 1.31 | 1 | 1 | 0.928, 0.313, 0.302 |
 
 At RC 0.735 only the top codes bring the product into the trim's sensitive range, and codes 0 to
-4 read far above the target because the loop is close to instability there. At RC 1.31 the reading
-is flat from code 5 up, so a code far above the answer cannot be told apart from its neighbours, but
+5 read far above the target because the loop is close to instability there. At RC 1.31 the reading
+is flat from code 6 up, so a code far above the answer cannot be told apart from its neighbours, but
 the nearest reading still picks the right one. The 20 MHz mode has not been run through the
 procedure, and neither have op-amp gain, threshold offsets or DAC mismatch at the corners.
