@@ -24,22 +24,22 @@ the model; the benches keep the replica search, which costs one AC point.
 
 | Corner | RC at code 6 | Code | R_in C1 at that code |
 |---|---|---|---|
-| tt, -40 C | 26.21 ns | 7 | 1.01 of target |
+| tt, -40 C | 26.27 ns | 7 | 1.02 of target |
 | tt, 27 C | 27.27 ns | 6 | 1.00 |
 | tt, 85 C | 28.37 ns | 5 | 0.99 |
 | ss, -40 C (res and cap high) | 35.25 ns | 1 | 0.97 |
 | ss, 85 C | 37.12 ns | 1 | 1.03 |
-| ff, -40 C (res and cap low) | 19.56 ns | 14 | 1.01 |
-| ff, 85 C | 20.98 ns | 12 | 1.00 |
+| ff, -40 C (res and cap low) | 19.67 ns | 14 | 1.01 |
+| ff, 85 C | 21.10 ns | 12 | 1.01 |
 
 With the C1 bank of 19 fixed units of 50 fF the product at ss was 1.30 to 1.37 of its target, past
 that bank's reach of 1.32 at code 0, and ff at -40 C sat at code 15. The 14 fixed units of 62.8 fF
-reach 1.43 at code 0 and 0.69 at code 15, so every corner now lies inside the range. The ss and
-tt, 85 C rows come from the wakeup runs of the new bank; the other rows are the readings of the
-whole sign-off of 2026-12-20 (commit a40e22c), whose RC at code 6 the new bank keeps within 0.2%,
-with the codes worked out from them. The replica's virtual ground is not a real one, so the resistor
-banks' mode stand-in gates add their off capacitance to it: it reads about 0.4% high (27.27 against
-27.16 ns at tt), which moved no code.
+reach 1.43 at code 0 and 0.69 at code 15, so every corner now lies inside the range. The rows at
+-40 and 85 C come from the wakeup runs of the new bank, the tt, 27 C row from the whole sign-off of
+2026-12-20 (commit a40e22c). At code 6 the new bank reads within 0.2% of the old one at ss and tt
+and 0.6% higher at ff, where the kit's perimeter capacitance is smallest. The replica's virtual
+ground is not a real one, so the resistor banks' mode stand-in gates add their off capacitance to
+it: it reads about 0.4% high (27.27 against 27.16 ns at tt), which moved no code.
 
 ## Benches and figures
 
