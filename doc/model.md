@@ -33,7 +33,7 @@ Both come from .noise and block runs, so every noise figure is an estimate. The 
 | clk | in | clock, rising edge decides |
 | half | in | 0 for the 40 MHz parameters, 1 for the 20 MHz ones |
 | pd | in | power-down |
-| trim[3:0] | in | C1 and C2 scale with 19 + code units against the file's trim_code |
+| trim[3:0] | in | C1 and C2 scale with 14 + code units against the file's trim_code |
 | vrefp, vrefn | in, real | reference; DAC currents and thresholds scale with the difference |
 | d[6:0] | out | registered thermometer code |
 
