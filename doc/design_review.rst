@@ -42,11 +42,12 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - The RC product spreads from 0.735 to 1.31 of nominal. No untrimmed coefficient set holds the
        ff swing and the ss SNDR together.
      - high
-     - 4-bit binary MIM trim of C1 and C2 (0.76 to 1.36 of nominal, one code for both modes). Benches
+     - 4-bit binary MIM trim of C1 and C2 (0.76 to 1.36 of nominal, one code for both modes; 0.69 to
+       1.43 since D6). Benches
        at a corner search the code on the first integrator's RC.
      - sweep over the RC factor; dc, swing and wakeup rows at ss and ff
-     - replica RC search in every bench with the loop filter (codes 0 to 15); ss sits just past the
-       trim's reach
+     - replica RC search in every bench with the loop filter (codes 0 to 15); ss sits inside the
+       trim's reach since D6
    * - R4
      - A differential-difference preamp with both pairs at 0.8 V runs out of overdrive near 0.2 V,
        so the outer comparators trip at the wrong level and the ideal SQNR falls to 34 dB.
@@ -299,10 +300,12 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - The wake-up's final value carries a code unit of truncation error. At ss, 85 C the 128 final
        records hold 447 code units instead of 448, so every window one step high reads 1.116% away.
      - high
-     - Not mended yet: a final value without its record's truncation error, with the 32-cycle window
-       and the 1% band unchanged.
-     - wakeup
-     - pending (wakeup)
+     - Mended. The final value is corrected for x1's change across its record (charge balance on C1,
+       as in the DC benches); the 32-cycle window and the 1% band are unchanged. At ss, 85 C the same
+       run's final reads -0.061% of FS instead of -0.223%, and the wake-up 2.4 us instead of 4.8.
+     - tests/test_benches.py (one code unit short: the corrected final and the settling sample; a
+       missing trim figure gives none); wakeup
+     - mended; the wake-up row stays pending for D6
    * - D6
      - No idle margin at ss. At 85 C x2 reaches +0.225 to +0.256 V at the sampling edges against
        thresholds of +-0.2 V, its mean sits 11 mV high, and the RC product (1.37 of target) is past

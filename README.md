@@ -115,7 +115,7 @@ plots. The 8192-sample transistor spectrum (`make spectrum`) has not been run.
 | clk | in | 40 MHz or 20 MHz, 50% duty; the quantizer decides on the rising edge |
 | half | in | 0 selects the 40 MHz mode, 1 the 20 MHz mode; changed only while pd is high |
 | pd | in | 1 powers everything down, holds both integrators at zero and holds d[6:0] low |
-| trim[3:0] | in | RC trim of C1 and C2 (0.76 to 1.36 of nominal in 4% steps, code 6 is nominal at tt), static |
+| trim[3:0] | in | RC trim of C1 and C2 (0.69 to 1.43 of nominal in steps of about 5%, code 6 is nominal at tt), static |
 | vrefp, vrefn | in | 1.1 V and 0.5 V references |
 | d[6:0] | out | thermometer code of n ones, valid from the falling edge; it stands for (2n - 7)/7 of FS |
 

@@ -44,7 +44,7 @@ at 40 MHz.
 | clk | in, CMOS | 0 to vdd | 40 MHz (half = 0) or 20 MHz (half = 1), 50% duty; the quantizer decides on the rising edge |
 | half | in, CMOS | 0 to vdd | mode: 0 for 40 MHz, 1 for 20 MHz; changed only while pd is high |
 | pd | in, CMOS | 0 to vdd | 1 powers everything down, shorts C1 and C2 and holds d[6:0] low |
-| trim[3:0] | in, CMOS | 0 to vdd | RC trim of C1 and C2, one code for both modes, static; 0.76 to 1.36 of nominal in steps of about 4% |
+| trim[3:0] | in, CMOS | 0 to vdd | RC trim of C1 and C2, one code for both modes, static; 0.69 to 1.43 of nominal in steps of about 5% |
 | vrefp | in, analog | 1.1 V | upper reference; the quantizer ladder and the DAC reference current hang between vrefp and vrefn |
 | vrefn | in, analog | 0.5 V | lower reference |
 | d[6:0] | out, CMOS | 0 to vdd | thermometer code, valid from the falling edge |
@@ -98,7 +98,7 @@ final value. The plot under Plots shows the course.
 ## Trim calibration
 
 C1 and C2 share one 4-bit code. The kit's RC product spreads from 0.735 (ff, -40 C) to 1.31
-(ss, 85 C) of nominal, and the trim covers 0.76 to 1.36, so the code must be found on each part.
+(ss, 85 C) of nominal, and the trim covers 0.69 to 1.43, so the code must be found on each part.
 The product finds it from d[6:0] alone:
 
 1. Apply a DC input of +10% of FS (80 mV differential), set from the references to within about 1%.
@@ -110,14 +110,15 @@ The product finds it from d[6:0] alone:
 
 Near the target the reading moves by about 0.1 a code. At zero input the loop sits in an idle pattern
 whose reading barely moves with RC, which is why the stimulus is +10% of FS. On the model
-(`make trim-calibration`, 40 MHz mode, one seed each) the procedure found codes 15, 6 and 0 at RC
+(`make trim-calibration`, 40 MHz mode, one seed each) the procedure found codes 13, 6 and 1 at RC
 0.735, 1 and 1.31 of nominal, the same codes as the direct RC search. The 20 MHz mode, op-amp gain,
 threshold offsets and DAC mismatch at the corners have not been run through the procedure. The
 reference paper (Saxena, Balagopal and Chen, reconfigurable continuous-time delta-sigma ADCs for
 software-defined and multi-standard radios, Section II-E) takes the same reading at zero input.
 Trim calibration, section Result on the model, gives the readings.
 
-At ss the RC product lies 1.30 to 1.37 of its target, just past the trim's reach at code 0 (1.32).
+At ss the RC product lies 1.30 to 1.37 of its target, inside the trim's reach at code 0 (1.43); C1
+and C2 each hold 14 fixed units of 62.8 fF and 1, 2, 4 and 8 switched ones.
 
 ## Output code
 
