@@ -348,6 +348,30 @@ either. The idle pattern at zero input slips on small changes anywhere in the ne
 virtual-ground wiring did in the layout), and at ss it now slips often enough that 32-cycle
 averages keep leaving the 1% band. Not traced further; the row is on the pending list.
 
+Two repairs followed. The final value is now corrected for x1's change across its record, as the
+DC benches' averages are: at ss, 85 C that alone took the same run from 4.8 to 2.4 us (final
+-0.061% of FS instead of -0.223%), while ss, -40 C stayed at 3.93 us. The trim's reach went from
+1.32 to 1.43 of the nominal product at code 0 (C1 and C2 as 14 fixed units of 62.8 fF and 1, 2, 4,
+8 switched ones, code 6 still 1.25 pF, steps of 5% instead of 4%). On the wake-up bench without
+mismatch the new bank read 4.7 us at ss, 85 C, 5.15 us at ss, -40 C and 5.2 us at tt, 85 C, where
+the last sign-off read 1.525 us; tt, -40 C, ff, -40 C and ff, 85 C read 1.375 to 1.525 us. In
+every failing run the start is clean by 1.5 to 1.7 us, and then a single burst of codes 2 and 5 in
+the final record (4 4 4 3 2 4 5 3 3 3) moves one late 32-cycle average by two code units (1.79% of
+FS); where the burst falls moves with any small change. The bench now prints x2 at the 128 deciding
+edges of the final record: the idle margin against +-0.2 V is -42 mV (ss, 85 C), -68 mV
+(ss, -40 C), -58 mV (tt, 85 C) and -50 mV (ff, -40 C), against -56 and -110 mV at ss on the old
+bank. So the RC being out of the trim's reach was not the cause of the bursts.
+
+The mean of x2 over the idle record (+10.6 to +29 mV, and -15 mV on the old bank at ss, -40 C) is
+not a fixed offset: in the real-number model the idle orbit's mean follows the middle comparator's
+threshold, and in the transistor runs a 3 was decided at x2 = +10 mV and a 4 at x2 = -11 mV at the
+clock edge, which no static threshold can do. An AC run of one comparator shows why: its averaging
+arms pass x2 to the latch 1.48 ns late at tt, 85 C and 1.72 to 1.76 ns at ss, and attenuate it by
+8% at ss, -40 C (0.458 instead of 0.5). That is an excess loop delay of about 7% of a period, which
+the model lacks; with a 2 ns lag added to a scratch copy of the model on the parameters of ss sample
+1, bursts rose from 12 to 54 to 89 in 1,916 cycles and x2 reached +-0.23 V. The cure belongs to the
+quantizer's front end (shorter arms' delay) and then to the compensation path's Rz.
+
 ## Block runs' range checks refused real figures
 
 In the sign-off of commit 9865527 two of the block runs' checks for a failed measurement refused
