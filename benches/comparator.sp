@@ -37,9 +37,9 @@ Xclockdriver clocksource 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 Vqpd qpd 0 PWL(0 {vdd} 5n {vdd} 5.1n 0)
 Vqpdb qpd_b 0 PWL(0 0 5n 0 5.1n {vdd})
 
-* drive through 200 Ohm and the node's capacitance per side; the stair is rewritten for each run
-* (the averaging resistors load each side with 23 kOhm at 40 MHz, so the 200 Ohm moves every
-* threshold, as seen at the source, outward by 0.9%: 5 mV at +-0.6 V)
+* drive through 200 Ohm and the node's capacitance per side; the stair is rewritten for each run.
+* The averaging resistors load each side with 23 kOhm at 40 MHz, so the level at the source lies
+* 0.9% outside the level at the quantizer's inputs (5 mV at +-0.6 V): thresholds are read at the inputs.
 Vcommon common 0 0.8
 Vstair stair 0 PWL(0 -0.8 1u -0.8)
 Bx2p x2psource 0 V = v(common) + v(stair)/2
@@ -51,7 +51,24 @@ Cx2n qx2n 0 200f
 
 Xquantizer qx2p qx2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 quantbias half half_b qpd qpd_b vdd 0 quantizer
 
-* each q drives a register input, as in the modulator
+* each q loads as in the modulator: the DWA logic's input cells on the same pins, and its code
+* register; the rotation pointer's selects held low
+Vpointer pointer 0 0
+XLinv3 q3 0 0 vdd vdd not3 sky130_fd_sc_hd__inv_1
+XLnor45 q5 q4 0 0 vdd vdd edge45 sky130_fd_sc_hd__nor2b_1
+XLnor01 q1 q0 0 0 vdd vdd edge01 sky130_fd_sc_hd__nor2b_1
+XLnor23 q3 q2 0 0 vdd vdd edge23 sky130_fd_sc_hd__nor2b_1
+XLor q6 edge45 edge01 edge23 0 0 vdd vdd any sky130_fd_sc_hd__or4_1
+XLandor not3 q1 q5 0 0 vdd vdd odd sky130_fd_sc_hd__a21o_1
+XLandnor not3 q1 q5 0 0 vdd vdd odd_b sky130_fd_sc_hd__a21oi_1
+XLnor q6 edge45 edge01 edge23 0 0 vdd vdd none sky130_fd_sc_hd__nor4_1
+XLmux51 q3 q2 q6 q5 pointer pointer 0 0 vdd vdd mux51 sky130_fd_sc_hd__mux4_1
+XLmux52 q5 q4 q1 q0 pointer pointer 0 0 vdd vdd mux52 sky130_fd_sc_hd__mux4_1
+XLmux54 q2 q1 q5 q4 pointer pointer 0 0 vdd vdd mux54 sky130_fd_sc_hd__mux4_1
+XLmux55 q4 q0 q3 q6 pointer pointer 0 0 vdd vdd mux55 sky130_fd_sc_hd__mux4_1
+XLmux57 q1 q0 q4 q3 pointer pointer 0 0 vdd vdd mux57 sky130_fd_sc_hd__mux4_1
+XLmux59 q0 q6 q3 q2 pointer pointer 0 0 vdd vdd mux59 sky130_fd_sc_hd__mux4_1
+XLmux61 q6 q2 q5 q1 pointer pointer 0 0 vdd vdd mux61 sky130_fd_sc_hd__mux4_1
 Xregister0 clk q0 qpd_b 0 0 vdd vdd state0 sky130_fd_sc_hd__dfrtn_1
 Xregister1 clk q1 qpd_b 0 0 vdd vdd state1 sky130_fd_sc_hd__dfrtn_1
 Xregister2 clk q2 qpd_b 0 0 vdd vdd state2 sky130_fd_sc_hd__dfrtn_1
@@ -59,6 +76,10 @@ Xregister3 clk q3 qpd_b 0 0 vdd vdd state3 sky130_fd_sc_hd__dfrtn_1
 Xregister4 clk q4 qpd_b 0 0 vdd vdd state4 sky130_fd_sc_hd__dfrtn_1
 Xregister5 clk q5 qpd_b 0 0 vdd vdd state5 sky130_fd_sc_hd__dfrtn_1
 Xregister6 clk q6 qpd_b 0 0 vdd vdd state6 sky130_fd_sc_hd__dfrtn_1
+
+* thresholds_only = 1: the 40 MHz mode at op-amp 2's common mode, searches only (mismatch runs)
+.param thresholds_only=0
+Vthresholdsonly thresholdsonly 0 {thresholds_only}
 
 .control
 set num_threads=1
@@ -69,14 +90,16 @@ option bypass=1
 * the default reltol resolves the latch input nodes only to about 1 mV, which is the
 * overdrive under test: decisions near a threshold then follow the time grid
 option reltol=1e-4
-save v(vdd) v(x2p) v(x2n) i(vquantmeter) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+save v(vdd) v(x2p) v(x2n) v(qx2p) v(qx2n) v(thresholdsonly) i(vquantmeter) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 set failed = 0
 
 * Every search run puts eight rising edges on the quantizer: edge 0 at a level under all
 * thresholds, then edge k+1 at threshold k plus its trial offset. The level changes at the
 * falling edges, when the DACs switch in the modulator, so each comparator comes to its trial
-* from 0.2 V under, after a low decision. A successive approximation over 0 and +-16, 8, 4, 2 mV
-* brackets each threshold within 2 mV inside +-30 mV; a threshold never bracketed fails.
+* from 0.2 V under, after a low decision. A successive approximation over 0 and +-16, 8, 4, 2, 1 mV
+* brackets each threshold within 1 mV inside +-31 mV; a threshold never bracketed fails. The
+* threshold is the bracket's middle in the level at the quantizer's inputs at the rising edge, as
+* op-amp 2 delivers it in the modulator, not at the source behind the 200 Ohm.
 * A last run climbs the same stair at 3 mV over each bracket's middle, where every comparator
 * must rise after a low decision, then descends it at 3 mV under the middle, where every
 * comparator must fall after a high decision 0.2 V over: the decision time is the worse of the
@@ -88,6 +111,8 @@ let worstdecision = 0
 let trial = vector(7)
 let low = vector(7)
 let high = vector(7)
+let lownode = vector(7)
+let highnode = vector(7)
 let delays = vector(7)
 let falls = vector(7)
 let levels = vector(15)
@@ -95,11 +120,24 @@ let levels = vector(15)
 op
 let supply = v(vdd)
 set supply_volts = "$&supply"
+let flag = v(thresholdsonly)
+set search_flag = "$&flag"
 setplot const
 let supply = $supply_volts
 let vhalf = supply/2
+set modes = ( 40 20 )
+set shifts = ( 0 30 -30 )
+set steps = ( 16 8 4 2 1 0 3 )
+let reach = 31
+let searchonly = $search_flag > 0.5
+if searchonly
+  set modes = ( 40 )
+  set shifts = ( 0 )
+  set steps = ( 32 16 8 4 2 1 0 )
+  let reach = 63
+end
 
-foreach mode 40 20
+foreach mode $modes
   if $mode = 20
     alter vhalf dc = $supply_volts
     alter vhalfb dc = 0
@@ -126,17 +164,19 @@ foreach mode 40 20
   let deliveredmv = opamp_cm*1000
   echo "x2_cm_$mode = $&deliveredmv"
 
-  foreach shift 0 30 -30
+  foreach shift $shifts
     let common = opamp_cm + $shift/1000
     set common_volts = "$&common"
     alter vcommon dc = $common_volts
     let trial = 0*trial
     let low = 0*low - 1
     let high = 0*high + 1
+    let lownode = 0*lownode - 1
+    let highnode = 0*highnode + 1
     let delays = 0*delays
     let falls = 0*falls
 
-    foreach step 16 8 4 2 0 3
+    foreach step $steps
       setplot const
 * edges: 8 for a search run, 15 for the last run
       let edges = 8
@@ -236,11 +276,16 @@ foreach mode 40 20
               end
             end
           else
+* level at the quantizer's inputs just before the rising clock edge
+            let i = vecmin(index + 1e9*(1 - (({$run}.time gt edge - 2n) & ({$run}.clk gt vhalf))))
+            let node = {$run}.qx2p[i-1] - {$run}.qx2n[i-1] - 0.2*($k - 3)
             if qafter > vhalf
               let high[$k] = trial[$k]
+              let highnode[$k] = node
               let trial[$k] = trial[$k] - $step/1000
             else
               let low[$k] = trial[$k]
+              let lownode[$k] = node
               let trial[$k] = trial[$k] + $step/1000
             end
           end
@@ -251,14 +296,15 @@ foreach mode 40 20
 
 * both sides of every bracket must have been seen
     foreach k 0 1 2 3 4 5 6
-      if (low[$k] < -0.5) | (high[$k] > 0.5)
+      if (lownode[$k] < -0.5) | (highnode[$k] > 0.5)
         set failed = 1
-        echo "threshold_$k not found within +-30 mV ($mode MHz mode, $shift mV)"
+        echo "threshold_$k not found within +-$&reach mV ($mode MHz mode, $shift mV)"
       else
-        let offset = 1000*(low[$k] + high[$k])/2
+        let offset = 1000*(lownode[$k] + highnode[$k])/2
+        let source = 1000*(low[$k] + high[$k])/2
         let delay = delays[$k]
         let fall = falls[$k]
-        echo "comparator $k, $mode MHz mode, common mode $shift mV: threshold offset $&offset mV, rise $&delay ns, fall $&fall ns"
+        echo "comparator $k, $mode MHz mode, common mode $shift mV: threshold offset $&offset mV (at the source $&source mV), rise $&delay ns, fall $&fall ns"
         if abs(offset) > worstoffset
           let worstoffset = abs(offset)
         end
@@ -269,7 +315,9 @@ end
 
 if $failed = 0
   echo "offset_max_mv = $&worstoffset"
-  echo "decision_ns = $&worstdecision"
+  if searchonly = 0
+    echo "decision_ns = $&worstdecision"
+  end
 end
 .endc
 .end

@@ -1,8 +1,24 @@
 * 3-bit flash quantizer: reference ladder, clock buffer, seven comparators
 .subckt quantizer x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 ibias half half_b pd pd_b vdd vss
-* half stays as a port for the top level; half_b gates the averaging resistors
+* half_b gates the averaging resistors, half the ladder's dummy load
 
 Xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 vss reference_ladder
+
+* The arms load each tap with 80 kOhm to x2's common mode at 40 MHz and 160 kOhm at 20 MHz.
+* In the 20 MHz mode these branches add the missing 160 kOhm from taps 1 and 5, and from taps
+* 2 and 4, to their middle (tap 3's level), so the ladder sees one load in both modes.
+* as the arms' branches
+XRDA1 tap1 dummya1 vss sky130_fd_pr__res_high_po_0p35 l=160
+* on in the 20 MHz mode, as the arms' switches
+XSDA dummya1 half dummya2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRDA1
+XRDA2 dummya2 tap5 vss sky130_fd_pr__res_high_po_0p35 l=160
+* as XRDA1
+XRDB1 tap2 dummyb1 vss sky130_fd_pr__res_high_po_0p35 l=160
+* as XSDA
+XSDB dummyb1 half dummyb2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* as XRDA1
+XRDB2 dummyb2 tap4 vss sky130_fd_pr__res_high_po_0p35 l=160
 
 * the latches draw no bias; the diode keeps the bias output loaded as before
 XD1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -288,21 +288,49 @@ def test_dac_units_unsettled_fails():
         model_bench.dac_units(plot, "40")
 
 
+def quantizer_plot(threshold_offsets, vdd=1.8, mode="40"):
+    """A transient of the clocked deck: x2 common to the comparators, searched in turn."""
+    period = model_bench.MODES[mode][0]
+    high = period / 2 - 100e-12
+    steps = [step / 1000 for step in model_bench.QUANTIZER_STEPS_MV]
+    edges = model_bench.ROUND * len(steps)
+    time = np.arange(0, model_bench.FIRST_EDGE + edges * period, 0.05e-9)
+    clock = np.zeros(time.size)
+    for n in range(edges):
+        edge = model_bench.FIRST_EDGE + n * period
+        clock[(time >= edge) & (time < edge + high)] = vdd
+    level = np.full(time.size, model_bench.UNDER_ALL)
+    decisions = [np.zeros(time.size) for _ in range(7)]
+    trials = [0.0] * 7
+    for j, step in enumerate(steps):
+        for k, offset in enumerate(threshold_offsets):
+            edge = model_bench.FIRST_EDGE + (model_bench.ROUND * j + k + 1) * period
+            chosen = (time >= edge - period / 2) & (time < edge + period / 2)
+            level[chosen] = 0.2 * (k - 3) + trials[k]
+            high_decision = trials[k] > offset
+            decisions[k][time >= edge + 1e-9] = vdd if high_decision else 0
+            trials[k] += -step if high_decision else step
+    plot = {"time": time, "v(clk)": clock, "v(x2p)": 0.8 + level / 2, "v(x2n)": 0.8 - level / 2}
+    for k in range(7):
+        plot[f"v(q{k})"] = decisions[k]
+    return plot
+
+
 def test_thresholds_known_answer():
-    offsets = [0.0051, -0.0123, 0.0007, 0.0, -0.0302, 0.0599, -0.1]
-    levels, widths = model_bench.thresholds(clocked_plot([2.85e-6] * 7, offsets), "40", 1.8)
+    offsets = [0.0051, -0.0123, 0.0007, 0.0, -0.0302, 0.0599, -0.0521]
+    levels, widths = model_bench.thresholds(quantizer_plot(offsets), "40", 1.8)
     for k, offset in enumerate(offsets):
-        assert abs(levels[k] - (0.2 * (k - 3) + offset)) <= 0.0011
-        assert widths[k] == pytest.approx(0.002, abs=1e-9)
+        assert abs(levels[k] - (0.2 * (k - 3) + offset)) <= 0.00051
+        assert widths[k] == pytest.approx(0.001, abs=1e-9)
 
 
 def test_threshold_out_of_reach_fails():
     with pytest.raises(model_bench.BlockError, match="not bracketed"):
-        model_bench.thresholds(clocked_plot([2.85e-6] * 7, [0.0] * 6 + [0.2]), "40", 1.8)
+        model_bench.thresholds(quantizer_plot([0.0] * 6 + [0.1]), "40", 1.8)
 
 
 def test_threshold_undecided_fails():
-    plot = clocked_plot([2.85e-6] * 7, [0.0] * 7)
+    plot = quantizer_plot([0.0] * 7)
     plot["v(q2)"] = np.full(plot["time"].size, 0.9)
     with pytest.raises(model_bench.BlockError, match="undecided"):
         model_bench.thresholds(plot, "40", 1.8)

@@ -589,19 +589,29 @@ def clocked_run(mode, vdd, period, half, register):
 
 
 
-# The clocked deck: the quantizer alone, each comparator at x2's common mode from the block deck
-# plus its own successive-approximation level, and the retiming registers with their bit-line
-# loads for the register delay. The comparators draw their own mismatch here, not the modulator
-# benches' (the draws follow the order of instantiation), which is a sample of the same spread.
+# The clocked deck: the quantizer alone at x2's common mode from the block deck, and the retiming
+# registers with their bit-line loads for the register delay. Both sides of x2 are common to the
+# seven comparators, as in the modulator: each ladder tap then carries the arms' current at x2's
+# common mode whatever x2's level. (Comparators on inputs of their own, each at its own threshold,
+# load taps 1 and 5 with 2.5 uA and taps 2 and 4 with 1.25 uA more at 40 MHz, which moves their
+# thresholds 7 to 9 mV inward.) So the thresholds are searched in turn: each round of eight rising
+# edges puts x2 under every threshold on edge 0 and at threshold k plus its trial on edge k+1, and
+# x2 changes after the falling edges, as when the DACs switch. The comparators draw their own
+# mismatch here, not the modulator benches' (the draws follow the order of instantiation), which
+# is a sample of the same spread.
+QUANTIZER_STEPS_MV = [32, 16, 8, 4, 2, 1, 0]
+ROUND = 8
+UNDER_ALL = -0.8
+
 CLOCKED_FIXTURE = SUPPLIES + """Vhalf half 0 0
 Vhalf_b half_b 0 {vdd}
 Vqpd qpd 0 pwl(0 {vdd} 1 {vdd})
 Vqpd_b qpd_b 0 pwl(0 0 1 0)
 Iquant vdd quantbias 10u
-Vx2p x2p 0 0.8
-Vx2n x2n 0 0.8
-Xq c0p c0n c1p c1n c2p c2n c3p c3n c4p c4n c5p c5n c6p c6n x2p x2n vrefp vrefn clk
-+ q0 q1 q2 q3 q4 q5 q6 quantbias half half_b qpd qpd_b vdd 0 quantizer_split
+Vcommon common 0 0.8
+Bx2p x2p 0 V = v(common) + v(x2)/2
+Bx2n x2n 0 V = v(common) - v(x2)/2
+Xq x2p x2n vrefp vrefn clk q0 q1 q2 q3 q4 q5 q6 quantbias half half_b qpd qpd_b vdd 0 quantizer
 * each decision drives a register input, as the logic's inputs load it in the modulator
 Xload0 clk q0 qpd_b 0 0 vdd vdd state0 sky130_fd_sc_hd__dfrtn_1
 Xload1 clk q1 qpd_b 0 0 vdd vdd state1 sky130_fd_sc_hd__dfrtn_1
@@ -634,53 +644,81 @@ Cc5 bit5_b 0 20f
 Cc6 bit6_b 0 20f
 
 Vperiod period 0 25n
-Vsar sar 0 1
-Vstep step 0 0
 {comparator_drive}
 """
 
 
+def quantizer_drive(vdd):
+    """x2 from the slot pulses and each comparator's trial; the trials hold its decisions."""
+    steps = [step / 1000 for step in QUANTIZER_STEPS_MV if step]
+    lines, level = [], [f"{UNDER_ALL:g}"]
+    for k in range(7):
+        # slot k: x2 at threshold k from the falling edge before its edge to the one after,
+        # periods set for each mode
+        lines.append(f"Vslot{k} slot{k} 0 pulse(0 1 1 {LEVEL_RAMP:g} {LEVEL_RAMP:g} 1 1)")
+        terms = []
+        for j, step in enumerate(steps):
+            edge = f"({FIRST_EDGE:g}+{ROUND * j + k + 1}*v(period))"
+            probe = f"({edge}+v(period)/2-{100e-12 + PROBE_BEFORE_FALL:g})"
+            # the trial moves while another comparator's slot holds x2
+            move = f"({edge}+4*v(period))"
+            lines.append(f"Bh{k}_{j} 0 h{k}_{j} I = 10m*(v(q{k})-v(h{k}_{j}))"
+                         f"*u(time-{probe}+{SAMPLE_WINDOW:g})*u({probe}-time)")
+            lines.append(f"Ch{k}_{j} h{k}_{j} 0 1p")
+            lines.append(f"Rh{k}_{j} h{k}_{j} 0 1e9")
+            terms.append(f"{step:g}*(1-2*u(v(h{k}_{j})-{vdd / 2:g}))"
+                         f"*(uramp(time-{move})-uramp(time-{move}-{LEVEL_RAMP:g}))/{LEVEL_RAMP:g}")
+        lines.append(f"Btrial{k} trial{k} 0 V = " + " + ".join(terms))
+        level.append(f"v(slot{k})*({0.2 * (k - 3) - UNDER_ALL:g}+v(trial{k}))")
+    lines.append("Bx2 x2 0 V = " + " + ".join(level))
+    return "\n".join(lines)
+
+
+def slot_pulse(k, vdd, period):
+    """Slot k's pulse: high from the falling edge before edge k+1 of a round to the one after."""
+    high = period / 2 - 100e-12
+    start = FIRST_EDGE + k * period + high + LEVEL_DELAY
+    return (f"alter @vslot{k}[pulse] = [ 0 1 {start:g} {LEVEL_RAMP:g} {LEVEL_RAMP:g} "
+            f"{period - LEVEL_RAMP:g} {ROUND * period:g} ]")
+
+
 def clocked_fixture(vdd):
-    text = big_fixture(vdd)
-    drive = text[text.index("Bh0_0"):].rstrip()
     period = MODES["40"][0]
     edge = lambda j: FIRST_EDGE + j * period + LEVEL_DELAY
     values = {"u_on1": edge(1), "u_on1r": edge(1) + 0.1e-9, "u_off1": edge(3), "u_off1r": edge(3) + 0.1e-9,
               "u_on2": edge(2), "u_on2r": edge(2) + 0.1e-9, "u_off2": edge(4), "u_off2r": edge(4) + 0.1e-9}
-    fixture = CLOCKED_FIXTURE.replace("{comparator_drive}", drive)
+    fixture = CLOCKED_FIXTURE.replace("{comparator_drive}", quantizer_drive(vdd))
     for key, value in values.items():
         fixture = fixture.replace("{" + key + "}", f"{value:g}")
     return fixture.replace("{vdd}", f"{vdd:g}")
 
 
-CLOCKED_SAVE = (f"v(clk) {DECISION_VECTORS} {LEVEL_VECTORS} v(bit3) v(bit4)")
+CLOCKED_SAVE = f"v(clk) {DECISION_VECTORS} v(x2p) v(x2n) v(bit3) v(bit4)"
 
 
 def clocked_deck(header, netlist, vdd, commons):
     """Threshold searches in both modes and, in the 40 MHz mode, the register delay."""
     lines = ["okaloop quantizer thresholds and register delay (deck written by tools/model_bench.py)"]
     lines += includes(header, netlist, ["quantizer", "retiming"])
-    lines += quantizer_variant(ROOT / "spice" / "quantizer.spice")
     lines += [clocked_fixture(vdd), ".control", "set num_threads=1", "set filetype=ascii",
               "option klu", "option bypass=1",
               "* the latch input nodes need reltol 1e-4 to resolve a 1 mV overdrive",
               "option reltol=1e-4", f"save {CLOCKED_SAVE}"]
     for mode, (period, band, half) in MODES.items():
         high = period / 2 - 100e-12
-        edges = len(SEARCH_STEPS_MV)
+        edges = ROUND * len(QUANTIZER_STEPS_MV)
         stop = FIRST_EDGE + (edges - 1) * period + high
         lines += [
             f"* {mode} MHz mode",
             f"alter vhalf dc = {half * vdd:g}",
             f"alter vhalf_b dc = {(1 - half) * vdd:g}",
-            f"alter vx2p dc = {commons[mode]:.6f}",
-            f"alter vx2n dc = {commons[mode]:.6f}",
+            f"alter vcommon dc = {commons[mode]:.6f}",
             f"alter vperiod dc = {period:g}",
             f"alter @vclock[pulse] = [ 0 {vdd:g} {FIRST_EDGE:g} 100p 100p {high:g} {period:g} ]",
             f"alter @vqpd[pwl] = [ 0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 0.1e-9:g} 0 ]",
             f"alter @vqpd_b[pwl] = [ 0 0 {RELEASE:g} 0 {RELEASE + 0.1e-9:g} {vdd:g} ]",
             f"alter @vrun[pwl] = [ 0 0 {RELEASE:g} 0 {RELEASE + 0.1e-9:g} {vdd:g} ]",
-        ] + [f"alter vlevel{k} dc = {0.2 * (k - 3):g}" for k in range(7)] + [
+        ] + [slot_pulse(k, vdd, period) for k in range(7)] + [
             f"tran 1n {stop:g}",
             f"write clocked{mode}.raw {CLOCKED_SAVE}",
         ]
@@ -1016,31 +1054,30 @@ def dac_units(clocked, mode):
 
 
 def thresholds(clocked, mode, vdd):
-    """Each comparator's bracket from its seven decisions at the levels it actually saw."""
+    """Each comparator's bracket from its decisions at the levels of x2 it actually saw."""
     where = f"clocked{mode}"
     period = MODES[mode][0]
     high = period / 2 - 100e-12
     time = np.real(vector(clocked, "time", where))
     clock = np.real(vector(clocked, "v(clk)", where))
+    level = np.real(vector(clocked, "v(x2p)", where)) - np.real(vector(clocked, "v(x2n)", where))
     results, widths = [], []
     for k in range(7):
-        level = (np.real(vector(clocked, f"v(c{k}p)", where))
-                 - np.real(vector(clocked, f"v(c{k}n)", where)))
         decision = np.real(vector(clocked, f"v(q{k})", where))
         below, above = [], []
-        for j in range(len(SEARCH_STEPS_MV)):
-            nominal_edge = FIRST_EDGE + j * period
+        for j in range(len(QUANTIZER_STEPS_MV)):
+            nominal_edge = FIRST_EDGE + (ROUND * j + k + 1) * period
             edge = crossing(time, clock, vdd / 2, nominal_edge - 1e-9, True)
             if edge is None or edge > nominal_edge + 1e-9:
                 raise BlockError(f"{where}: no rising clock edge near {nominal_edge:g} s")
             seen = float(np.interp(edge, time, level))
-            after = float(np.interp(FIRST_EDGE + j * period + high - PROBE_BEFORE_FALL, time, decision))
+            after = float(np.interp(nominal_edge + high - PROBE_BEFORE_FALL, time, decision))
             if 0.2 * vdd < after < 0.8 * vdd:
                 raise BlockError(f"{where}: comparator {k} undecided at edge {j} ({after:.3f} V)")
             (above if after > vdd / 2 else below).append(seen)
         if not below or not above:
             raise BlockError(f"{where}: comparator {k} not bracketed within "
-                             f"+-{sum(SEARCH_STEPS_MV)} mV of {0.2 * (k - 3):.1f} V")
+                             f"+-{sum(QUANTIZER_STEPS_MV)} mV of {0.2 * (k - 3):.1f} V")
         low, up = max(below), min(above)
         if low >= up:
             raise BlockError(f"{where}: comparator {k} decided high at {up:.4f} V and low at {low:.4f} V")
@@ -1150,7 +1187,7 @@ def check_parameters(parameters):
         values = parameters[f"thresholds_{mode}"]
         if len(values) != 7:
             raise BlockError(f"thresholds_{mode} has {len(values)} values")
-        limit = sum(SEARCH_STEPS_MV) / 1000
+        limit = sum(QUANTIZER_STEPS_MV) / 1000
         for k, value in enumerate(values):
             nominal = 0.2 * (k - 3)
             check_range(f"thresholds_{mode}[{k}]", value, nominal - limit, nominal + limit)
