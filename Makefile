@@ -6,7 +6,7 @@ CONFIG := signoff/okaloop.toml
 INT1_LEAVES := spice/integrator1.spice spice/resistor_bank.spice spice/capacitor_bank.spice \
 	spice/opamp.spice spice/opamp_cell.spice spice/opamp_cmfb.spice
 
-.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed model model-dc model-wander dwa-bench trim-calibration logic-netlist datasheet-plots clean
+.PHONY: all setup typical test layout layout-png signoff sweep spectrum crossed model model-dc model-wander dwa-bench trim-calibration logic-netlist datasheet-plots comparator-mismatch clean
 
 all: test
 
@@ -49,6 +49,12 @@ model-dc:
 
 model-wander:
 	$(PYTHON) tools/model_run.py --params $(MODEL_PARAMS) --wander
+
+# quantizer thresholds over 30 mismatch samples at ss, 40 MHz mode: one sigma of each at x2
+# (about 1.7 CPU minutes a sample)
+comparator-mismatch:
+	signoff sim $(CONFIG) comparator --corner ss --samples 30 -j 3 --at thresholds_only=1 --out build/comparator-mismatch
+	$(PYTHON) tools/comparator_mismatch.py build/comparator-mismatch
 
 # DWA logic's self-checking bench around the model
 dwa-bench:
