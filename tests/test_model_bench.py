@@ -292,8 +292,8 @@ def test_thresholds_known_answer():
     offsets = [0.0051, -0.0123, 0.0007, 0.0, -0.0302, 0.0599, -0.1]
     levels, widths = model_bench.thresholds(clocked_plot([2.85e-6] * 7, offsets), "40", 1.8)
     for k, offset in enumerate(offsets):
-        assert abs(levels[k] - (0.2 * (k - 3) + offset)) <= 0.0011
-        assert widths[k] == pytest.approx(0.002, abs=1e-9)
+        assert abs(levels[k] - (0.2 * (k - 3) + offset)) <= 0.0006
+        assert widths[k] == pytest.approx(0.001, abs=1e-9)
 
 
 def test_threshold_out_of_reach_fails():

@@ -60,7 +60,7 @@ RANGES = {
 
 # threshold search: successive approximation on every comparator at once, in mV; the bracket ends
 # 2 mV wide anywhere within the sum of the steps (+-126 mV) of the nominal threshold
-SEARCH_STEPS_MV = [64, 32, 16, 8, 4, 2, 0]
+SEARCH_STEPS_MV = [64, 32, 16, 8, 4, 2, 1, 0]
 
 # inductance of the DC feedback across each integrating capacitor: a short at DC, open above 1 kHz
 FEEDBACK_HENRY = 1e6
@@ -128,22 +128,55 @@ def rename_nodes(line, renames, where):
 QUANTIZER_INPUTS = [f"x2{side}_{k}" for k in range(7) for side in "pn"]
 
 
-def quantizer_variant(path):
-    """The quantizer with each comparator's inputs on ports of their own, devices unchanged."""
+ARM_DEVICE = re.compile(r"X[RS][PN][IR]\d+")
+
+
+def comparator_arms(path):
+    """The comparator's averaging arms alone (resistors and their switches), same ports."""
+    lines = subckt_lines(path, "comparator")
+    head = lines[0].split()
+    arms = [line for line in lines[1:-1] if ARM_DEVICE.fullmatch(line.split()[0])]
+    if len(arms) < 8:
+        raise BlockError(f"{path}: found {len(arms)} arm devices in the comparator")
+    return [" ".join([".subckt", "comparator_arms"] + head[2:])] + arms + [".ends comparator_arms"]
+
+
+def quantizer_variant(path, copies=False):
+    """The quantizer with each comparator's inputs on ports of their own, devices unchanged.
+
+    With copies, the seven comparators' averaging arms stay on x2p and x2n at their common mode,
+    so that they load the reference ladder's taps as in the modulator at any x2 (the taps' arm
+    currents then depend on x2's common mode only), and seven whole comparators, each on its own
+    inputs, read the taps through ideal copies that their own arms cannot pull."""
     lines = subckt_lines(path, "quantizer")
     head = lines[0].split()
     out = [" ".join([".subckt", "quantizer_split"] + QUANTIZER_INPUTS + head[2:])]
     seen = set()
+    tested = []
     for line in lines[1:]:
         name = line.split()[0]
         match = re.fullmatch(r"Xcomparator(\d)", name)
         if match:
             k = match.group(1)
-            line = rename_nodes(line, {"x2p": f"x2p_{k}", "x2n": f"x2n_{k}"}, path)
             seen.add(int(k))
+            if copies:
+                fields = line.split()
+                tested.append((k, fields[3], fields[4]))
+                line = " ".join(rename_nodes(line, {f"q{k}": f"idle{k}"}, path).split()[:-1]
+                                + ["comparator_arms"])
+            else:
+                line = rename_nodes(line, {"x2p": f"x2p_{k}", "x2n": f"x2n_{k}"}, path)
         out.append(line)
     if seen != set(range(7)):
         raise BlockError(f"{path}: expected comparators 0 to 6, found {sorted(seen)}")
+    if copies:
+        ends = out.pop()
+        references = sorted({node for _, a, b in tested for node in (a, b)})
+        out += [f"Ecopy_{node} copy_{node} vss {node} vss 1" for node in references]
+        out += [f"Xtest{k} x2p_{k} x2n_{k} copy_{a} copy_{b} clklatch q{k} half_b pd vdd vss comparator"
+                for k, a, b in tested]
+        out.append(ends)
+        out = comparator_arms(Path(path).parent / "comparator.spice") + out
     return out
 
 
@@ -660,7 +693,7 @@ def clocked_deck(header, netlist, vdd, commons):
     """Threshold searches in both modes and, in the 40 MHz mode, the register delay."""
     lines = ["okaloop quantizer thresholds and register delay (deck written by tools/model_bench.py)"]
     lines += includes(header, netlist, ["quantizer", "retiming"])
-    lines += quantizer_variant(ROOT / "spice" / "quantizer.spice")
+    lines += quantizer_variant(ROOT / "spice" / "quantizer.spice", copies=True)
     lines += [clocked_fixture(vdd), ".control", "set num_threads=1", "set filetype=ascii",
               "option klu", "option bypass=1",
               "* the latch input nodes need reltol 1e-4 to resolve a 1 mV overdrive",

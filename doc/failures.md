@@ -332,6 +332,46 @@ pairs W2 L0.3 (4 times): 58.3 and 57.8 dB, and 59.4 and 59.0 dB; (3) both: 59.7 
 candidate; it is not landed, because its decision time, its heavier sum nodes' settling in the loop
 and every clocked row need a whole sign-off first. The SNDR rows stay pending.
 
+## Quantizer thresholds read differently by the two benches
+
+The model's block runs read the inner thresholds 9 to 11 mV inward in the 40 MHz mode, while the
+comparator bench printed 5 mV at most; neither was right. The block runs put each comparator on
+inputs of its own at its own threshold at once. Each ladder tap feeds one arm of comparator j and
+one of comparator 6 - j, and with x2 common to them, as in the modulator, their summed current
+depends on x2's common mode only; with split inputs it was off by the tap's level over the arm's
+resistance, which moved thresholds 1, 2, 4 and 5 inward by 7 to 9 mV (half that at 20 MHz). The
+comparator bench read each threshold at its source, behind 200 Ohm, which against the arms' 23 kOhm
+a side lies 0.9% outside the level at the quantizer's inputs (the 5 mV at +-0.6 V), and its 2 mV
+grid hid the rest. At the inputs, without either artefact, the inner thresholds were still about
+2 mV off, inward at 40 MHz and outward at 20 MHz, because the ladder's correction had been set to
+the mean of the two modes' loads. The ladder now has a dummy load switched on in the 20 MHz mode
+(two 320 kOhm branches, tap 1 to tap 5 and tap 2 to tap 4) and retuned inner segments; the
+comparator bench reads the level at the quantizer's inputs to 1 mV and loads each q with the DWA
+logic's input cells and the code register; the block runs keep the seven comparators on x2's
+common mode to load the ladder and search seven more that read the taps through ideal copies.
+A block-run deck that searched the thresholds in turn with x2 common to all (eight edges a step)
+agreed as well, but took 186 to 319 s of CPU against 26 s, which sixteen model runs in a sign-off
+cannot carry.
+
+## Comparator front end for 5 mV of offset at x2
+
+The latch sees half of (x2 - threshold) through the averaging arms, so its offset doubles at x2:
+10 to 14 mV one sigma at ss. Three front ends were tried at ss. (1) A 16 um2 low-Vt preamp on the
+existing 160 kOhm arms would meet the offset, but drops the sum-node pole to 25.5 MHz at ss, a lag
+of 6.2 ns or a quarter of a period; rejected from its operating point and AC figures, not benched.
+(2) 40 kOhm arms (5.7 kOhm a side on x2 at 40 MHz, still halving at 20 MHz) and a gain-5 low-Vt
+preamp ahead of a standard-Vt W4 L0.5 latch pair: op-amp 2's margin, the loop-filter match and the
+comparator bench at ss held (thresholds within 2.6 mV, decisions 1.10 ns), but two mismatch samples
+gave 5.8 mV rms at x2. (3) The same with 40 kOhm preamp loads (gain about 8.4 at ss) and W2 L0.3
+cross-coupled latch devices: the comparator bench held at tt, ss and ff (2.89 mV and 1.48 ns at
+ss), pm and lf_ac held, and 29 samples at ss gave one sigma of 3.6 to 5.0 mV at x2 (pooled 4.4 mV).
+It is not landed: a thirtieth sample found none of its thresholds within 63 mV, not reproduced
+outside the sign-off's draw; the arms load op-amp 2 four times as hard (its DC gain in the block
+runs falls from 213 to 66 and its bandwidth from 168 to 76 MHz); and the sum-node pole falls from
+111 to 78 MHz at 40 MHz and from 83 to 47 MHz at 20 MHz, a lag of 2 to 3.4 ns that the model lacks
+and that the wake-up's idle bursts grow with (see Wake-up at ss with the DWA logic). About 0.26 mW
+more. The SNDR rows stay on the pending list.
+
 ## Wake-up at ss with the DWA logic
 
 In the whole sign-off of commit 9865527 the wake-up read 3.93 us at ss, -40 C and 4.8 us at ss, 85 C,
