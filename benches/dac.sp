@@ -1,13 +1,13 @@
-okaloop DACs: output current at codes 0, 3, 4, 7 in both modes, and the step response
+okaloop DACs: output current at codes 0, 3, 4, 7 in both modes, the step response and the wake-up
 .include $ROOT/spice/dac.spice
 
 .option method=gear
 .param tr=50p
 Vlow vss 0 0
 Vhigh vhigh 0 {vdd}
-* power-down from 900 ns
-Vpd pd 0 pwl(0 0 900n 0 {900n+tr} {vdd})
-Vpd_b pd_b 0 pwl(0 {vdd} 900n {vdd} {900n+tr} 0)
+* power-down from 900 ns to 1.5 us
+Vpd pd 0 pwl(0 0 900n 0 {900n+tr} {vdd} 1.5u {vdd} {1.5u+tr} 0)
+Vpd_b pd_b 0 pwl(0 {vdd} 900n {vdd} {900n+tr} 0 1.5u 0 {1.5u+tr} {vdd})
 
 * thermometer code 0, 3, 4, 7, 0 at 0, 200, 400, 600, 800 ns
 Vb0 d0 0 pwl(0 0 200n 0 {200n+tr} {vdd} 800n {vdd} {800n+tr} 0)
@@ -25,12 +25,13 @@ Vc4 d4_b 0 pwl(0 {vdd} 600n {vdd} {600n+tr} 0 800n 0 {800n+tr} {vdd})
 Vc5 d5_b 0 pwl(0 {vdd} 600n {vdd} {600n+tr} 0 800n 0 {800n+tr} {vdd})
 Vc6 d6_b 0 pwl(0 {vdd} 600n {vdd} {600n+tr} 0 800n 0 {800n+tr} {vdd})
 
-* references as the bias block gives them, off in power-down: DAC1 15 uA, DAC2 scaled for 2.56 uA units
+* references as the bias block gives them, off in power-down: DAC1 15 uA, DAC2 scaled for 2.56 uA units;
+* back at once on release, so the wake-up is the DACs' own
 .param iref1=15u iref2={15u*0.896}
-I1f vhigh iref1f pwl(0 {iref1} 900n {iref1} {900n+tr} 0)
-I1h vhigh iref1h pwl(0 {iref1} 900n {iref1} {900n+tr} 0)
-I2f vhigh iref2f pwl(0 {iref2} 900n {iref2} {900n+tr} 0)
-I2h vhigh iref2h pwl(0 {iref2} 900n {iref2} {900n+tr} 0)
+I1f vhigh iref1f pwl(0 {iref1} 900n {iref1} {900n+tr} 0 1.5u 0 {1.5u+tr} {iref1})
+I1h vhigh iref1h pwl(0 {iref1} 900n {iref1} {900n+tr} 0 1.5u 0 {1.5u+tr} {iref1})
+I2f vhigh iref2f pwl(0 {iref2} 900n {iref2} {900n+tr} 0 1.5u 0 {1.5u+tr} {iref2})
+I2h vhigh iref2h pwl(0 {iref2} 900n {iref2} {900n+tr} 0 1.5u 0 {1.5u+tr} {iref2})
 
 * DAC1 and DAC2, 40 MHz mode (f) and 20 MHz mode (h), each from its own supply
 Vs1f vdd1f 0 {vdd}
@@ -55,7 +56,7 @@ Vm2h m2h 0 0.8
 .control
 set num_threads=1
 save i(vp1f) i(vm1f) i(vp1h) i(vm1h) i(vp2f) i(vm2f) i(vp2h) i(vm2h) i(vs1f) i(vs1h) i(vs2f) i(vs2h)
-tran 0.5n 1.5u
+tran 0.5n 3u
 
 * per-side differential current (plus minus minus, halved) and common-mode current
 let dif1f = (i(vp1f) - i(vm1f))/2
@@ -108,6 +109,16 @@ meas tran o1 max off1 from=1.4u to=1.5u
 meas tran o2 max off2 from=1.4u to=1.5u
 let dac_pd_na = max(o1, o2)*1e9
 
+* wake-up at code 0 from the release at 1.5 us: last exit from 1% of the final current
+meas tran z1f avg dif1f from=2.9u to=3u
+meas tran z2f avg dif2f from=2.9u to=3u
+let w1f = abs(dif1f/z1f - 1)
+let w2f = abs(dif2f/z2f - 1)
+meas tran u1f when w1f=0.01 cross=last from=1.5u to=3u
+meas tran u2f when w2f=0.01 cross=last from=1.5u to=3u
+let dac1_wake_ns = (u1f - 1.5u)*1e9
+let dac2_wake_ns = (u2f - 1.5u)*1e9
+
 * full scale per side at code 7, unit currents, mode ratio, code-step linearity
 let dac1_fs_ua = a1f7*1e6
 let dac2_fs_ua = a2f7*1e6
@@ -144,6 +155,8 @@ echo "dac1_cm_na = $&dac1_cm_na"
 echo "dac1_cm20_na = $&dac1_cm20_na"
 echo "dac2_cm_na = $&dac2_cm_na"
 echo "dac_pd_na = $&dac_pd_na"
+echo "dac1_wake_ns = $&dac1_wake_ns"
+echo "dac2_wake_ns = $&dac2_wake_ns"
 echo "dac1_supply_ua = $&dac1_supply_ua"
 echo "dac1_supply20_ua = $&dac1_supply20_ua"
 echo "dac2_supply_ua = $&dac2_supply_ua"

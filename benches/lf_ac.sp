@@ -82,8 +82,8 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply_volts = "$&supply"
-let unit1 = abs(@m.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
-let unit2 = abs(@m.xdac2.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac2.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
+let unit1 = abs(@m.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8[id])
+let unit2 = abs(@m.xdac2.xu0.xpa1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac2.xu0.xpb1.msky130_fd_pr__pfet_01v8[id])
 set reference = "$&unit1"
 echo "unit currents, 40 MHz mode: $&unit1 $&unit2"
 set dac2_weight = "$&unit2"
@@ -113,8 +113,8 @@ alter rleak1n = 2Meg
 alter rleak2p = 2Meg
 alter rleak2n = 2Meg
 op
-let unit1 = abs(@m.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
-let unit2 = abs(@m.xdac2.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdac2.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id])
+let unit1 = abs(@m.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8[id])
+let unit2 = abs(@m.xdac2.xu0.xpa1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac2.xu0.xpb1.msky130_fd_pr__pfet_01v8[id])
 let weight1 = unit1 / $reference
 let weight2 = unit2 / $reference
 echo "unit currents, 20 MHz mode: $&unit1 $&unit2"

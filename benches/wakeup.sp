@@ -9,8 +9,8 @@ Vinn input_n 0 0.8
 .control
 set num_threads=1
 save v(xdut.ready)
-+ @m.xdut.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xu0.xpa2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xdac1.xu0.xpb2.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac1.xu0.xpa2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac1.xu0.xpb2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xdac1.xu0.xna1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xu0.xna2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xdac1.xu0.xnb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdac1.xu0.xnb2.msky130_fd_pr__nfet_01v8[id]
 tran 25n 5.3u 0 4n
@@ -21,8 +21,8 @@ meas tran ready_at when v(xdut.ready)=0.9 rise=1 from=0.1u
 set ready_time = "$&ready_at"
 
 * DAC1 current: the cells of one unit, which share every bias line with the other six
-let cells = abs(@m.xdut.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdac1.xu0.xpa2.msky130_fd_pr__pfet_01v8_lvt[id])
-let cells = cells + abs(@m.xdut.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xdac1.xu0.xpb2.msky130_fd_pr__pfet_01v8_lvt[id])
+let cells = abs(@m.xdut.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xdac1.xu0.xpa2.msky130_fd_pr__pfet_01v8[id])
+let cells = cells + abs(@m.xdut.xdac1.xu0.xpb1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xdac1.xu0.xpb2.msky130_fd_pr__pfet_01v8[id])
 let cells = cells + abs(@m.xdut.xdac1.xu0.xna1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xdac1.xu0.xna2.msky130_fd_pr__nfet_01v8[id])
 let cells = cells + abs(@m.xdut.xdac1.xu0.xnb1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xdac1.xu0.xnb2.msky130_fd_pr__nfet_01v8[id])
 

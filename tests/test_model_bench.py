@@ -183,7 +183,7 @@ def synthetic_noise(r_in_sides, kelvin, dac_density, mode="40", pole_hz=None):
         totals[f"onoise_total_r.xdut.xint1.x{side}.x0.rbody_thermal"] = np.array([math.sqrt(share * gain_power)])
         totals[f"onoise_total_r.xdut.xint1.x{side}.x0.rbody"] = np.array([math.sqrt(share * gain_power)])
         totals[f"inoise_total_r.xdut.xint1.x{side}.x0.rbody_thermal"] = np.array([math.sqrt(1.31 * share * band)])
-    totals["onoise_total.m.xdut.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8_lvt"] = np.array(
+    totals["onoise_total.m.xdut.xdac1.xu0.xpa1.msky130_fd_pr__pfet_01v8"] = np.array(
         [math.sqrt(dac_density * gain_power)])
     return noise, totals
 

@@ -521,8 +521,8 @@ def unit_lines(mode, units=range(7)):
     for dac in "12":
         for k in units:
             cells = [f"abs(@m.xdut.xdac{dac}.xu{k}.x{cell}.msky130_fd_pr__{kind}[id])"
-                     for cell, kind in (("pa1", "pfet_01v8_lvt"), ("pa2", "pfet_01v8_lvt"),
-                                        ("pb1", "pfet_01v8_lvt"), ("pb2", "pfet_01v8_lvt"),
+                     for cell, kind in (("pa1", "pfet_01v8"), ("pa2", "pfet_01v8"),
+                                        ("pb1", "pfet_01v8"), ("pb2", "pfet_01v8"),
                                         ("na1", "nfet_01v8"), ("na2", "nfet_01v8"),
                                         ("nb1", "nfet_01v8"), ("nb2", "nfet_01v8"))]
             lines.append(f"let unit = ({' + '.join(cells)}) / 2")

@@ -50,14 +50,14 @@ Rtrim trim_drive trim_virtual 1k
 .subckt sky130_fd_pr__nfet_01v8 d g s b
 msky130_fd_pr__nfet_01v8 d g s b stand_in_n w=1u l=1u
 .ends
-.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
-msky130_fd_pr__pfet_01v8_lvt d g s b stand_in_p w=1u l=1u
+.subckt sky130_fd_pr__pfet_01v8 d g s b
+msky130_fd_pr__pfet_01v8 d g s b stand_in_p w=1u l=1u
 .ends
 .subckt unit_stand_in ngate pgate supply
-Xpa1 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
-Xpa2 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
-Xpb1 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
-Xpb2 0 pgate supply supply sky130_fd_pr__pfet_01v8_lvt
+Xpa1 0 pgate supply supply sky130_fd_pr__pfet_01v8
+Xpa2 0 pgate supply supply sky130_fd_pr__pfet_01v8
+Xpb1 0 pgate supply supply sky130_fd_pr__pfet_01v8
+Xpb2 0 pgate supply supply sky130_fd_pr__pfet_01v8
 Xna1 supply ngate 0 0 sky130_fd_pr__nfet_01v8
 Xna2 supply ngate 0 0 sky130_fd_pr__nfet_01v8
 Xnb1 supply ngate 0 0 sky130_fd_pr__nfet_01v8

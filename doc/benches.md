@@ -58,7 +58,7 @@ mode stand-in gates add their off capacitance to it: it reads about 0.4% high (2
 | int1_loop | The drawn first integrator alone, extracted: op-amp 1's margin in its integrator loop, the worse mode (signoff/integrator1.toml). | pm_deg |
 
 Block benches that no row reads stay beside them: opamp (gain, bandwidth and current of each op-amp)
-and dac (full-scale current in both modes).
+and dac (full-scale current in both modes, step response and the DACs' own wake-up from power-down).
 
 The measurements that the decks make are tested in tests/test_benches.py, which runs each deck's own
 control section on a programmed output code with known answers, on a stand-in fixture
