@@ -276,26 +276,39 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
        the comparator bench prints 5 mV at most. Nominal thresholds take the tt model from 60.3 to
        61.7 dB.
      - high
-     - Not mended yet: find which bench is right, then every threshold within 3 mV in both modes and
-       the two benches within 1 mV.
-     - comparator_thresholds; model block runs
-     - pending (comparator_bench_agreement)
+     - Mended; neither bench was right. The block runs' split inputs loaded the ladder's taps as the
+       modulator never does (7 to 9 mV inward), the comparator bench read each threshold behind its
+       200 Ohm source (0.9% outside), and the ladder's correction was the mean of the two modes'
+       loads (2 mV). The ladder has a dummy load in the 20 MHz mode and retuned segments; the
+       comparator bench reads the level at the quantizer's inputs to 1 mV; the block runs keep the
+       seven comparators' arms on x2's common mode to load the ladder and search seven comparators
+       that read the taps through copies. At tt every threshold lies within 0.5 mV in both modes on
+       both benches. See Design failures, section Quantizer thresholds read differently by the two
+       benches.
+     - comparator_thresholds; model block runs; tests/test_model_bench.py (thresholds to 1 mV)
+     - mended; the agreement at ss and ff is read in the sign-off
    * - D3
      - The enlarged latch of the third SNDR trial fails the comparator bench at ss (decisions of
        4.1 ns, six thresholds not found). The sum nodes cannot settle a larger pair within half a
        period.
      - high
-     - Not landed. A front end with at most 5 mV one sigma of offset at x2 and decisions within 3 ns
-       on the real load is still to be built.
-     - comparator rows; sndr rows
+     - Not landed. Of three front ends, 40 kOhm arms with a gain-8 preamp reached 3.6 to 5.0 mV one
+       sigma at x2 over 29 samples at ss and passed the comparator, pm and lf_ac benches, but a
+       thirtieth sample found no threshold, op-amp 2's gain in the block runs fell from 213 to 66,
+       and its sum nodes lag x2 by 2 to 3.4 ns, which the model lacks. See Design failures, section
+       Comparator front end for 5 mV of offset at x2. `make comparator-mismatch` gives the landed
+       front end's spread.
+     - comparator rows; make comparator-mismatch; sndr rows
      - pending (sndr_40, comparator_mismatch)
    * - D4
      - The comparator bench loads each q with one register, while in the modulator each q drives six
        to eight logic inputs and a code register.
      - medium
-     - Not mended yet: q loaded as in the modulator.
+     - Mended. Each q drives the logic's input cells on the same pins as in the modulator (inv_1,
+       three nor2b_1, or4_1, a21o_1, a21oi_1, nor4_1 and seven mux4_1, pointer selects low) and a
+       code register; at ss the decision takes 1.96 ns on this load against 1.88 ns on one register.
      - comparator_decision
-     - pending (comparator_load)
+     - mended
    * - D5
      - The wake-up's final value carries a code unit of truncation error. At ss, 85 C the 128 final
        records hold 447 code units instead of 448, so every window one step high reads 1.116% away.
@@ -319,8 +332,12 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - The DAC unit sources are low-Vt PMOS (about 2.6% one sigma a cell against 1.0% for the NMOS
        cells), so they carry the DAC term of the full-scale matching.
      - medium
-     - Not mended yet: standard-Vt sources with room for their gate line at ss, -40 C, or more area
-       with a start-up accelerator for the DAC bias.
+     - Partly mended. The sources are standard-Vt W3 L6 (gate line at 0.32 V at ss, -40 C), the
+       NMOS cells have twice the area, and start-up kicks on both DAC bias lines keep the currents
+       within 1% 0.8 us after release at ss. The units term fell from 0.41% to 0.28%, the row from
+       0.44% to 0.42% (0.375% on 100 samples): the reference diode counts twice, and the bias
+       block's copy and amplifier offset terms (about 0.24% together) now stand in the way. See
+       Design failures, section Full-scale matching at 0.63% of FS against 0.33%.
      - fullscale_mismatch
      - pending
    * - D8

@@ -268,6 +268,26 @@ release at tt, 85 C, and the wake-up at ff, 85 C went from 1.3 to 5.2 us; revert
 about as the inverse square of the cells' mismatch, so the DAC bias lines would need a start-up
 accelerator on both sides to reach 0.33% without losing the wake-up. The row stays pending at 0.44%.
 
+The next round moved the DAC sources to standard Vt. The source cells and the PMOS diode became
+pfet_01v8 W3 L6 (W/L 0.5 lifts the gate line to 0.32 V at ss, -40 C, 1.62 V), the NMOS cells took
+twice the area at the same W/L (W1.4 L11.2), and start-up kicks went on both mirror lines: a
+detector of four cells' W/L against a weak pull-up drives 25 to 120 uA into the reference diode's
+node from release, and four source cells against one sink cell's W/L pull the PMOS line down until
+about a quarter of its current; both are off in power-down and carry 0.1 fA to 3 pA at rest. On 30
+samples at tt the row reads 0.424% (units term 0.280%, from 0.413%), on 100 samples 0.375% (from
+0.418%). Trials on the way, DAC currents within 1% after release at ss: (1) standard-Vt W1.5 L6
+sources alone: 0.393%, but the gate line sat at 0.27 V at ss, -40 C and left the copy's cascode
+20 mV; (2) W3 L6 without a kick: 0.393%, settling slower (1.02 us against 0.85); (3) NMOS W2 L16:
+0.318%, met on its draws, but settling 1.39 to 1.50 us, the long-cell failure again; (4) NMOS
+W1.41 L11.3 and PMOS W2.1 L8.4: 0.331%, 1.19 us, and 7 mV left on the copy's cascode; (5) NMOS
+W2 L16 with the kicks: 0.346% on 100 samples, but the lines then trail the bias's own reference ramp
+at ss by their time constant (1.06 to 1.14 us), which the wake-up cannot afford. The premise that
+the PMOS cells carried the DAC term was half right: the NMOS units and the PMOS reference copy are
+both ratioed to the reference diode, which counts twice. Offset, copy and resistor terms alone give
+about 0.24% on 100 samples, so the row needs the bias block's copy and amplifier offset terms down
+as well. Thirty samples also move with any netlist change: the same DAC read 0.393% on one set of
+draws and 0.497% on another.
+
 ## Full scale 4% high at the ff_hot_low crossing
 
 The crossed-corner runs of commit a40e22c read the full scale 4.05% of FS high at ff, 1.62 V, 85 C
