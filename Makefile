@@ -52,9 +52,11 @@ model-wander:
 
 # quantizer thresholds over 30 mismatch samples at ss, 40 MHz mode: one sigma of each at x2
 # (about 1.7 CPU minutes a sample)
+# signoff sim exits non-zero here, as the decision-time row has no figure in this mode; the
+# summary then fails unless every sample found all seven thresholds
 comparator-mismatch:
-	signoff sim $(CONFIG) comparator --corner ss --samples 30 -j 3 --at thresholds_only=1 --out build/comparator-mismatch
-	$(PYTHON) tools/comparator_mismatch.py build/comparator-mismatch
+	-signoff sim $(CONFIG) comparator --corner ss --samples 30 -j 3 --at thresholds_only=1 --out build/comparator-mismatch
+	$(PYTHON) tools/comparator_mismatch.py build/comparator-mismatch --expect 30
 
 # DWA logic's self-checking bench around the model
 dwa-bench:

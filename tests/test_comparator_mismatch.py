@@ -34,3 +34,10 @@ def test_missing_threshold_fails(tmp_path):
     write_run(tmp_path / "a_sample_1", [0.0] * 6)
     write_run(tmp_path / "a_sample_2", [0.0] * 7)
     assert comparator_mismatch.main([str(tmp_path)]) == 1
+
+
+def test_a_missing_sample_fails(tmp_path):
+    write_run(tmp_path / "a_sample_1", [0.0] * 7)
+    write_run(tmp_path / "a_sample_2", [1.0] * 7)
+    assert comparator_mismatch.main([str(tmp_path), "--expect", "2"]) == 0
+    assert comparator_mismatch.main([str(tmp_path), "--expect", "3"]) == 1

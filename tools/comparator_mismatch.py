@@ -27,6 +27,7 @@ def offsets(log_text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
+    parser.add_argument("--expect", type=int, help="number of samples the folder must hold")
     arguments = parser.parse_args(argv)
     samples = []
     # the nominal run beside the samples is left out
@@ -38,6 +39,9 @@ def main(argv=None):
         samples.append(found)
     if len(samples) < 2:
         print(f"{arguments.folder}: {len(samples)} samples, at least 2 needed", file=sys.stderr)
+        return 1
+    if arguments.expect is not None and len(samples) != arguments.expect:
+        print(f"{arguments.folder}: {len(samples)} samples, expected {arguments.expect}", file=sys.stderr)
         return 1
     print(f"{len(samples)} samples")
     print("| threshold | level (V) | mean (mV) | one sigma (mV) | largest distance (mV) |")

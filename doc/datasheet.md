@@ -190,6 +190,23 @@ sign-off, and stand for no corner.
 The noise in the model is an estimate from .noise and block runs, because ngspice has no periodic
 noise analysis.
 
+## Quantizer threshold spread
+
+Each comparator's threshold at x2, 40 MHz mode, over 30 mismatch samples at ss
+(`make comparator-mismatch`, 59 CPU minutes, commit 5f60d95); distances from the level in mV. The
+latch sees half of (x2 - threshold) through the averaging arms, so its offset doubles at x2. A front
+end for 5 mV one sigma is not landed yet (see Design failures).
+
+| Threshold | Level | Mean | One sigma | Largest |
+|---|---|---|---|---|
+| 0 | -0.6 V | +2.6 | 13.4 | 27.2 |
+| 1 | -0.4 V | -0.2 | 11.4 | 25.3 |
+| 2 | -0.2 V | +1.0 | 10.5 | 22.8 |
+| 3 | 0 V | -2.3 | 8.6 | 21.3 |
+| 4 | +0.2 V | 0.0 | 12.8 | 24.9 |
+| 5 | +0.4 V | +4.4 | 14.9 | 38.1 |
+| 6 | +0.6 V | -2.4 | 14.2 | 27.5 |
+
 ## DC error budget
 
 The 128-cycle average at +-50% of FS carries these terms, at three sigma where random. The
