@@ -55,7 +55,7 @@ it: it reads about 0.4% high (27.27 against 27.16 ns at tt), which moved no code
 | comparator | The quantizer alone, driven through 200 Ohm at the common mode that op-amp 2 delivers and 30 mV either side, both modes at their own clock, each output loaded as in the modulator (the DWA logic's input cells on the same pins and its code register), reltol 1e-4. Each threshold is bracketed by successive approximation to 1 mV in the level at the quantizer's inputs at the rising edge (not at the source, which lies 0.9% outside at 40 MHz); then a stair climbs 3 mV over each bracket's middle after a low decision and descends 3 mV under it after a high one, so every decision must be clean in both directions, and the decision time is the worse of rising and falling q. With `--at thresholds_only=1` it searches the 40 MHz mode at the delivered common mode only, to +-63 mV, for mismatch runs (`make comparator-mismatch`). | offset_max_mv, decision_ns |
 | fullscale | The bias, two R_in banks and DAC1 at code 7 into 0.8 V virtual grounds: full scale against 0.8 V in both modes, and its four terms. | error_pct, error20_pct |
 | retiming | The registers and switch drivers with their loads: reset code, clock-to-bit delay and the bit_b-to-bit crossing skew in both directions. | bit_skew_asymmetry_ps, clk_to_bit_ns |
-| model | tools/model_bench.py: the block runs at the corner and sample, in three decks: the trim replica, the bias start (ready delay) and the quantizer's noise; the analog blocks as spice/okaloop.spice instantiates them, without the logic and registers, with DC feedback across the integrators, for R_in, R_12, Rz, C1, C2, both op-amps' gain and single-pole bandwidth, op-amp 1's offset, each DAC unit's current from its cells and the input-referred noise by .noise (no KLU); the quantizer alone, its seven comparators at x2's common mode from op-amp 2 loading the reference ladder as in the modulator, and seven more comparators each reading the ladder's taps through ideal copies, each at that common mode plus its own successive approximation to 1 mV, and the registers with their bit-line loads. It writes the parameter file and runs the model (tools/model_run.py) at seven amplitudes in each mode with one noise seed, then with four seeds at each amplitude within 0.5 dB of that peak in 0.25 dB steps, 8192 codes after 320 periods, Hann window; the figure is the peak of the four seeds' mean power spectra, printed with the seeds' spread there. The noise is an estimate. A block run fails where ngspice falls back to a transient for an operating point, or where the R_in resistors' thermal noise, each output total referred through the band integral of the squared gain, lies outside 0.7 to 1.3 of 4kT R_in. | sndr40_db, sndr20_db, sndr40_spread_db, sndr20_spread_db |
+| model | tools/model_bench.py: the block runs at the corner and sample, in three decks: the trim replica, the bias start (ready delay) and the quantizer's noise; the analog blocks as spice/okaloop.spice instantiates them, without the logic and registers, with DC feedback across the integrators, for R_in, R_12, Rz, C1, C2, both op-amps' gain and single-pole bandwidth, op-amp 1's offset, each DAC unit's current from its cells and the input-referred noise by .noise (no KLU); the quantizer alone, the averaging arms of its seven comparators at x2's common mode from op-amp 2 loading the reference ladder as in the modulator (the taps' arm currents depend on x2's common mode only), and seven whole comparators that read the taps through ideal copies, each at that common mode plus its own successive approximation to 1 mV, and the registers with their bit-line loads. It writes the parameter file and runs the model (tools/model_run.py) at seven amplitudes in each mode with one noise seed, then with four seeds at each amplitude within 0.5 dB of that peak in 0.25 dB steps, 8192 codes after 320 periods, Hann window; the figure is the peak of the four seeds' mean power spectra, printed with the seeds' spread there. The noise is an estimate. A block run fails where ngspice falls back to a transient for an operating point, or where the R_in resistors' thermal noise, each output total referred through the band integral of the squared gain, lies outside 0.7 to 1.3 of 4kT R_in. | sndr40_db, sndr20_db, sndr40_spread_db, sndr20_spread_db |
 | dwa_bench | tools/dwa_bench.py: the model with the DWA logic, self-checking: every period's units against the rotation rule, d[6:0]'s thermometer order, and the corrected DC averages with DAC units spread by mismatch. No corners. | failures |
 | dwa_reset | benches/dwa_reset.py: Icarus on the RTL and on the synthesised kit gates with the kit's cell models, reset held with unknown and then known inputs; counts every output bit that is x or z after reset. No corners. | unknown_outputs |
 | dwa_flow | flow/dwa_flow.sh: the logic through the stock OpenROAD flow on sky130hd (one core), then timing at the ss -40 C 1.60 V and ff -40 C 1.95 V Liberty corners with a 5% derate, level arriving 3 ns after the rising edge and units due at the falling edge less the DAC register's setup. No corners. | violations, setup_slack_ns, hold_slack_ns |
