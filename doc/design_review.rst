@@ -7,8 +7,8 @@ circuit was simulated at that stage. A second review of the plan added the cases
 as transistors, working at typical) added C1 to C14; the model and the logic's runs added M1 and M2,
 and the review of the landed design (model, logic and drawn first integrator) added D1 to D11.
 The table keeps each finding, its fix and the bench or run that covers it. The status column gives
-the state in the whole sign-off of 2026-12-20 (commit 3e3a17c), which had the model and the DWA
-logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
+the state in the whole sign-off of 2026-12-21 (commit 6f1df37), which had the model, the DWA
+logic and the repairs of D1 to D9; rows that ran only in an earlier sign-off say so.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,8 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - each landing's CI duration; Benches, section CPU time
      - 47.3 minutes on 8 cores, 348 CPU minutes before the model and the logic (a40e22c); 87.5
        minutes and about 640 CPU minutes with them (9865527); 103.5 minutes and 752 CPU minutes for
-       the same decks on a slower machine (3e3a17c), over the aim of 90 (pending, ci_two_cores)
+       the same decks on a slower machine (3e3a17c); 98.6 minutes and 700 CPU minutes on that machine
+       with the repairs of D1 to D9 (6f1df37), over the aim of 90 (pending, ci_two_cores)
    * - M1
      - With device mismatch the model's peak SNDR falls under 58 dB on 5 of 15 samples at 40 MHz
        (56.2 dB at ss) and 1 of 15 at 20 MHz. Nominal thresholds give 62.4 dB on the worst sample.
@@ -250,7 +251,9 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
        averaging resistance, or a preamp. Trials in Design failures, section Peak SNDR with mismatch
        at ss.
      - sndr_40, sndr_20 (model, 5 samples at each corner)
-     - pending
+     - met in 6f1df37 on all 15 samples (worst 59.8 and 59.5 dB) once the thresholds were read as the
+       modulator sees them (D2) and the peak came from seed-averaged spectra (D1); the offsets
+       themselves stand (D3)
    * - M2
      - With the DWA logic in the loop, the wake-up at ss reads 3.93 us (-40 C) and 4.8 us (85 C):
        at zero input the idle pattern slips (codes 3 and 4 fill 117 to 120 of 128 records).
@@ -324,10 +327,15 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
        thresholds of +-0.2 V, its mean sits 11 mV high, and the RC product (1.37 of target) is past
        the trim's reach of 1.32.
      - high
-     - Not mended yet: trim reach past 1.40, the offset on x2 traced, and x2's peaks printed with
-       30 mV of margin at every corner.
-     - wakeup at every corner
-     - pending (wakeup)
+     - Partly mended. The trim reaches 1.43 of the nominal product at code 0 (C1 and C2 as 14
+       fixed and 1, 2, 4, 8 switched units of 62.8 fF). The wake-up bench prints x2 at the 128
+       deciding edges of its final record and the idle margin, now an own row. The mean on x2 is
+       not a fixed offset: it follows a dynamic threshold, since the comparators' arms pass x2 to
+       the latch 1.5 to 1.8 ns late, an excess loop delay the model lacks. At ss the margin is
+       still -64 mV (-40 C) and -55 mV (85 C). See Design failures, section Wake-up at ss with the
+       DWA logic.
+     - wakeup and wakeup_idle_margin at every corner
+     - pending (wakeup, wakeup_idle_margin, model_comparator_lag)
    * - D7
      - The DAC unit sources are low-Vt PMOS (about 2.6% one sigma a cell against 1.0% for the NMOS
        cells), so they carry the DAC term of the full-scale matching.
@@ -376,4 +384,4 @@ logic; rows that ran only in the earlier sign-off (commit a40e22c) say so.
      - low
      - Figures taken from one whole sign-off at the end; Source says extracted, schematic or model.
      - README, Datasheet
-     - mended: every figure in both comes from the sign-off of 3e3a17c
+     - mended: every figure in both comes from the sign-off of 6f1df37

@@ -33,8 +33,8 @@ parameters from block runs at each corner and mismatch sample.
 
 ## Results
 
-Every figure below comes from the whole sign-off of commit 3e3a17c (`.ci/run` on a clean clone,
-2026-12-20), which ended in SIGNOFF OPEN for okaloop and SIGNOFF PASS for integrator1. OPEN means
+Every figure below comes from the whole sign-off of commit 6f1df37 (`.ci/run` on a clean clone,
+2026-12-21), which ended in SIGNOFF OPEN for okaloop and SIGNOFF PASS for integrator1. OPEN means
 that every failing row is on the pending list, `signoff/pending`, with its reason. In the Source
 column, extracted means the transistor netlist with the first integrator from its extracted layout
 and every other block as schematic with junction areas and estimated wire loads, schematic means a
@@ -46,59 +46,62 @@ resistors and capacitors, ff 1.98 V with low ones. Rows that ask for both temper
 
 | Row | Limit | tt | Worst over corners | Source | Status |
 |---|---|---|---|---|---|
-| DC transfer at five levels, 40 MHz | 2% FS | 0.58% | typical only | extracted | met |
-| DC transfer at five levels, 20 MHz | 2% FS | 0.80% | typical only | extracted | met |
-| Loop-filter gain, 20 MHz at f against 40 MHz at 2f | 0.5 dB | 0.17 / 0.19 dB (-40 / 85 C) | 0.27 dB (ss, 85 C) | extracted | met |
-| Loop-filter phase, the same comparison | 3 deg | 0.89 / 0.99 deg (-40 / 85 C) | 1.01 deg (ff, 85 C) | extracted | met |
-| DC error at +-50% FS, 40 MHz | 2% FS | 0.45% | 0.67% (ss, ff) | extracted | met |
-| DC error at +-50% FS, 20 MHz | 2% FS | 0.67% | 0.67% (tt, ss) | extracted | met |
-| DC error with mismatch, 40 MHz, 5 samples | 2% FS | 0.67 to 0.89% | | extracted | met |
-| DC error with mismatch, 20 MHz, 5 samples | 2% FS | 0.67 to 1.34% | | extracted | met |
-| Integrator swing, 40 MHz | 1 V | 0.75 V | 0.78 V (ff) | extracted | met |
-| Integrator swing, 20 MHz | 1 V | 0.75 V | 0.78 V (ff) | extracted | met |
-| Op-amp 1 phase margin, 40 / 20 MHz | 50 deg | 67.0 / 64.3 (85 C) | 62.4 / 59.5 (ff, 85 C) | extracted | met |
-| Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.8 / 72.4 (85 C) | 68.0 / 66.5 (ff, 85 C) | extracted | met |
-| Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 (-40 C) | 50.9 (ff, 85 C) | extracted | met |
+| DC transfer at five levels, 40 MHz | 2% FS | 0.80% | typical only | extracted | met |
+| DC transfer at five levels, 20 MHz | 2% FS | 0.58% | typical only | extracted | met |
+| Loop-filter gain, 20 MHz at f against 40 MHz at 2f | 0.5 dB | 0.18 / 0.20 dB (-40 / 85 C) | 0.28 dB (ss, 85 C) | extracted | met |
+| Loop-filter phase, the same comparison | 3 deg | 1.00 / 1.09 deg (-40 / 85 C) | 1.11 deg (ff, 85 C) | extracted | met |
+| DC error at +-50% FS, 40 MHz | 2% FS | 0.45% | 0.45% (every corner) | extracted | met |
+| DC error at +-50% FS, 20 MHz | 2% FS | 0.22% | 0.45% (ff) | extracted | met |
+| DC error with mismatch, 40 MHz, 5 samples | 2% FS | 0.45 to 1.12% |  | extracted | met |
+| DC error with mismatch, 20 MHz, 5 samples | 2% FS | 0.22 to 1.12% |  | extracted | met |
+| Integrator swing, 40 MHz | 1 V | 0.75 V | 0.75 V (ff) | extracted | met |
+| Integrator swing, 20 MHz | 1 V | 0.74 V | 0.76 V (ss) | extracted | met |
+| Op-amp 1 phase margin, 40 / 20 MHz | 50 deg | 66.9 / 64.2 deg (85 C) | 62.2 / 59.4 deg (ff, 85 C) | extracted | met |
+| Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.0 / 71.7 deg (85 C) | 67.0 / 65.6 deg (ff, 85 C) | extracted | met |
+| Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 deg (-40 C) | 50.9 deg (ff, 85 C) | extracted | met |
 | Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | schematic | met |
-| Wake-up, 40 MHz, zero input | 2 us | 1.53 / 1.53 us (-40 / 85 C) | 4.8 us (ss, 85 C); 3.93 us (ss, -40 C) | extracted | missed at ss, pending |
-| Wake-up, stretch | 1 us | 1.53 us | 4.8 us (ss, 85 C) | extracted | stretch not met |
-| Supply power, 40 MHz | 7 mW | 1.60 mW | typical only | extracted | met |
+| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | missed at ss, pending |
+| Wake-up, stretch | 1 us | 1.4 us | 5.1 us (ss, 85 C) | extracted | stretch not met |
+| Idle margin of x2 at zero input (own row) | 30 mV | 5.4 / 35.8 mV (-40 / 85 C) | -64 mV (ss, -40 C); under 30 mV in 4 of 6 runs | extracted | pending |
+| Supply power, 40 MHz | 7 mW | 1.61 mW | typical only | extracted | met |
 | Supply power, 20 MHz | 5 mW | 0.98 mW | typical only | extracted | met |
-| Peak SNDR, 40 MHz, 5 mismatch samples a corner | 58 dB | 57.4 to 60.5 dB | 56.2 dB (ss, sample 2); under 58 on 5 of 15 samples | model | pending |
-| Peak SNDR, 20 MHz, the same | 58 dB | 58.2 to 62.6 dB | 58.0 dB (ss, sample 2); under 58 on 1 of 15 | model | pending |
-| Peak SNDR without mismatch, 40 / 20 MHz (20 MHz: own row) | 58 dB | 60.5 / 61.6 dB | | model | met |
-| Model against transistors, DC averages, 40 MHz | 1% FS | 0.18% | 0.22% (ff) | model and extracted | met |
-| Model against transistors, DC averages, 20 MHz | 1% FS | 0.28% | 0.30% (ss) | model and extracted | met |
+| Peak SNDR, 40 MHz, 5 mismatch samples a corner | 58 dB | 59.9 to 62.1 dB | 59.8 dB (ss, sample 4) | model | met on all 15 |
+| Peak SNDR, 20 MHz, the same | 58 dB | 59.5 to 61.9 dB | 59.5 dB (tt, sample 3) | model | met on all 15 |
+| Peak SNDR without mismatch, 40 / 20 MHz (20 MHz: own row) | 58 dB | 61.8 / 61.3 dB |  | model | met |
+| Model against transistors, DC averages, 40 MHz | 1% FS | 0.22% | 0.27% (ss) | model and extracted | met |
+| Model against transistors, DC averages, 20 MHz | 1% FS | 0.06% | 0.30% (ss) | model and extracted | met |
 | DWA bench around the model | 0 failures | 0 | no corners | model and RTL | met |
 | DWA reset test in Icarus | 0 unknown outputs | 0 | no corners | RTL and kit gates | met |
 | DWA flow on sky130hd: violations, setup and hold slack with a 5% derate | 0; 0 ns | 0; 3.73 ns; 0.24 ns | ss and ff timed | routed logic | met |
-| Quantizer thresholds, no mismatch (own row) | 20 mV | 5 mV | 5 mV | schematic | met |
-| Quantizer decision time (own row) | 3 ns | 1.10 ns | 1.88 ns (ss) | schematic | met |
-| Full-scale matching, 30 samples (own row) | 0.33% FS, one sigma | 0.44% | | schematic | pending |
+| Quantizer thresholds, no mismatch (own row) | 20 mV | 0.50 mV | 1.04 mV (ss) | schematic | met |
+| Quantizer decision time on the logic's load (own row) | 3 ns | 1.18 ns | 1.96 ns (ss) | schematic | met |
+| Full-scale matching, 30 samples (own row) | 0.33% FS, one sigma | 0.42% |  | schematic | pending |
 | DAC driver skew asymmetry (own row) | 100 ps | 10 ps | 32 ps (ss) | schematic | met |
-| Drawn first integrator: DRC, LVS, op-amp 1 margin | 50 deg | 63.0 / 68.1 deg (-40 / 85 C) | 62.0 deg (ss, -40 C) | extracted | met, SIGNOFF PASS |
+| Drawn first integrator: DRC, LVS, op-amp 1 margin | 50 deg | 62.9 / 68.0 deg (-40 / 85 C) | 61.9 deg (ss, -40 C) | extracted | met, SIGNOFF PASS |
 
 The planted faults were all caught in that run: the DWA pointer wrapping at 8 gives 9,550 failures
-of the DWA bench, the unswitched Rz banks a loop-filter gain error of 4.36 dB, and the DAC unit on the
-wrong bias line 51.6 dB in the 20 MHz mode against the 58 dB of its typical row.
+of the DWA bench, the unswitched Rz banks a loop-filter gain error of 4.38 dB, and the DAC unit on the
+wrong bias line 51.7 dB in the 20 MHz mode against the 58 dB of its typical row.
 
-Three rows stay open. The wake-up at ss reads 3.93 us (-40 C) and 4.8 us (85 C), against 1.70 and
-1.65 us before the DWA logic came in. At zero input the codes 3 and 4 fill only 117 to 120 of the
-128 final records, so 32-cycle averages keep leaving the 1% band. About half of the delay is the
-final value's own truncation of one code unit, and the rest an idle pattern whose x2 reaches past the
-+-0.2 V thresholds at the sampling edges. With device mismatch the model's peak SNDR falls under
-58 dB on 5 of 15 samples at 40 MHz and 1 of 15 at 20 MHz, because the untrimmed comparator
-thresholds lie up to 29 mV from their levels (nominal thresholds restore 62.4 dB on the worst
-sample). The peak is still the best single-seed figure of seven amplitudes, which one seed's
-scatter of up to 2 dB biases upward. The full-scale matching of the own row reads 0.44% against
-0.33%. Each has its trials in Design failures.
+The model's peak SNDR is now the peak of the mean power spectra of four noise seeds at 0.25 dB
+steps, and it meets 58 dB on every one of the 15 mismatch samples in both modes (worst 59.8 dB at
+40 MHz, 59.5 dB at 20 MHz) since the quantizer's thresholds are read as the modulator sees them;
+the datasheet gives each figure with its seeds' spread. The model still lacks the comparators' input
+lag of 1.5 to 1.8 ns, so these figures are optimistic by an amount not yet measured (pending list).
 
-The whole `.ci/run` took 103.5 minutes on 8 cores and 752 CPU minutes. The same decks took 87.5
-minutes and about 640 CPU minutes in the sign-off of commit 9865527 on another machine, and a
-start-up run alone takes 1.7 times its earlier time on this one, so the machine accounts for the
-difference. The logic nearly doubles every clocked run (see Benches, section CPU time), and a
-machine with 2 cores would need about six and a quarter hours, so the clocked runs still need fewer
-device evaluations.
+Three rows stay open. The wake-up at ss reads 3.9 us (-40 C) and 5.1 us (85 C). Its final value is
+now corrected for x1's change across its record, the trim reaches 1.43 of the nominal RC product and
+the DAC's bias lines settle within 0.8 us, but bursts of codes 2 and 5 in the idle record keep
+moving single 32-cycle averages by two code units: x2 at the deciding edges reaches past the +-0.2 V
+thresholds at ss (idle margin -64 mV, own row), and the comparators' input lag adds an excess loop
+delay that the compensation path was not sized for. The full-scale matching of the own row reads
+0.42% against 0.33%, after standard-Vt DAC sources took the units term from 0.41 to 0.28%; the bias
+block's copy and amplifier offset terms are next. Each has its trials in Design failures.
+
+The whole `.ci/run` took 98.6 minutes on 8 cores and 700 CPU minutes of user time, over the aim of
+90 (103.5 minutes and 752 CPU minutes for commit 3e3a17c on the same machine). The logic nearly
+doubles every clocked run (see Benches, section CPU time), and a machine with 2 cores would need
+about six hours, so the clocked runs still need fewer time steps or fewer runs.
 
 The loop coefficients come from a behavioural sweep (see Loop coefficients, section Sweep): k2 = 0.80,
 k1 = 1.68, k0 = 0.80. Every bench with the loop filter first finds its trim code from a replica of

@@ -73,37 +73,36 @@ control section on a programmed output code with known answers, on a stand-in fi
 
 One run is one ngspice process on one core, and every clocked run carries the extracted parasitics
 of the first integrator and the DWA logic as 51 kit cells (792 transistors). The times below are the
-wall times of each run in the whole sign-off of `.ci/run` on a clean clone (2026-12-20, commit
-3e3a17c), with every core busy, so they stand for CPU time on that machine; each bench's minutes in
-the configuration leave room above them. The other columns are the sign-offs of commit 9865527 (with
-the model and the logic) and of commit a40e22c (before them), both on a faster machine: a start-up
-run alone takes 0.8 minutes on the machine of 3e3a17c against 0.4 to 0.5 with every core busy on the
-earlier one.
+wall times of each run in the whole sign-off of `.ci/run` on a clean clone (2026-12-21, commit
+6f1df37), with every core busy, so they stand for CPU time on that machine; each bench's minutes in
+the configuration leave room above them. The next column is the sign-off of commit 3e3a17c on the
+same machine.
 
-| Bench | Runs in a whole sign-off | Minutes a run (3e3a17c) | 9865527 | Before the logic (a40e22c) |
-|---|---|---|---|---|
-| xfer40, xfer20 | 1 each, tt | 50.6 and 52.6 | 50.3 and 50.9 | 26 and 26.5 |
-| dc40 (with the model agreement at the 3 corners) | 8 (3 corners, 5 mismatch samples at tt) | 23.3 to 28.7, the agreement up to 1.9 of it | 22.3 to 29.7 | 10.6 to 14.0 |
-| dc20 (the same) | 8 | 23.3 to 29.3 | 21.0 to 29.4 | 11.1 to 14.2 |
-| wakeup | 6 (3 corners at -40 and 85 C) | 15.3 to 26.7 | 10.5 to 17.7 | 6.9 to 10.0 |
-| power | 1 | 14.0 | 9.5 | 6.3 |
-| comparator | 3 | 8.2 to 8.4 | 4.9 to 5.7 | 6.9 to 7.7 |
-| model (block runs 1.7 to 4.1 minutes, the model 0.3 to 0.5) | 16 (5 samples at each corner, and tt for the fault's row) | 2.2 to 4.5 | 1.7 to 2.7 | |
-| pm | 6 | 1.3 to 1.6 | 0.8 to 1.7 | 1.1 to 1.4 |
-| lf_ac | 6 | 0.4 to 0.7 | 0.5 to 0.8 | 0.6 to 0.9 |
-| startup | 6 | 0.7 to 0.9 | 0.4 to 0.5 | 0.6 to 0.8 |
-| retiming | 3 | 0.5 to 0.7 | 0.4 to 0.5 | 0.7 |
-| dwa_flow (one core) | 1 | 2.3 | 2.1 | |
-| dwa_reset, dwa_bench | 1 each | 0.2 and under 0.1 | 0.1 and under 0.1 | |
-| fullscale | 30 (mismatch samples at tt) | under 0.1 | under 0.1 | under 0.1 |
-| planted faults (lf_ac again, the model at tt, the DWA bench) | 6, 1, 1 | 3.4 minutes in all | 2 minutes in all | 1 |
+| Bench | Runs in a whole sign-off | Minutes a run (6f1df37) | 3e3a17c |
+|---|---|---|---|
+| xfer40, xfer20 | 1 each, tt | 49.7 and 51.0 | 50.6 and 52.6 |
+| dc40 (with the model agreement at the 3 corners) | 8 (3 corners, 5 mismatch samples at tt) | 23.0 to 30.6 | 23.3 to 28.7 |
+| dc20 (the same) | 8 | 20.0 to 30.8 | 23.3 to 29.3 |
+| wakeup | 6 (3 corners at -40 and 85 C) | 11.4 to 21.2 | 15.3 to 26.7 |
+| power | 1 | 10.8 | 14.0 |
+| comparator (the logic's input cells on each q, 1 mV steps) | 3 | 10.6 to 12.2 | 8.2 to 8.4 |
+| model (block runs and the seed-averaged SNDR) | 16 (5 samples at each corner, and tt for the fault's row) | 3.3 to 4.8 | 2.2 to 4.5 |
+| pm | 6 | 1.0 to 1.2 | 1.3 to 1.6 |
+| lf_ac | 6 | 0.6 to 0.8 | 0.4 to 0.7 |
+| startup | 6 | 0.5 to 0.8 | 0.7 to 0.9 |
+| retiming | 3 | 0.5 to 0.6 | 0.5 to 0.7 |
+| dwa_flow (one core) | 1 | 2.7 | 2.3 |
+| dwa_reset, dwa_bench | 1 each | 0.1 and under 0.1 | 0.2 and under 0.1 |
+| fullscale | 30 (mismatch samples at tt) | under 0.1 | under 0.1 |
+| planted faults (lf_ac again, the model at tt, the DWA bench) | 6, 1, 1 | 4.2 minutes in all | 3.4 minutes in all |
 
-That `.ci/run` took 103.5 minutes on 8 cores and 752 CPU minutes (user time of the whole run), and
-ended in SIGNOFF OPEN for okaloop and SIGNOFF PASS for integrator1. The sign-off of 9865527 took
-87.5 minutes and about 640 CPU minutes for the same decks. The model bench's block runs at ss take
-2.0 minutes with half the cores idle and 4.1 with all of them busy, over the 3 minutes a run that the
-16 SNDR runs were given. The DWA logic nearly doubles every clocked run: its rotator, count and
-pointer adder switch after every decision, and the simulator follows each ripple (see Design
-failures). The DC benches are over half of the total and the two transfer runs the longest single
-runs. On a machine with 2 cores the same run would need about six and a quarter hours, far over CI's
-limit of 120 minutes.
+In the model bench's logs the block runs took 91 to 208 s of CPU (ff sample 3 and ss sample 5; the
+quantizer deck 44 to 50 s of it) and the model's 54 runs of the seed-averaged SNDR 73 to 104 s.
+`make comparator-mismatch` (30 samples at ss, not in CI) takes 59 CPU minutes.
+
+That `.ci/run` took 98.6 minutes on 8 cores and 700 CPU minutes (user time of the whole run), and
+ended in SIGNOFF OPEN for okaloop and SIGNOFF PASS for integrator1; the spec check alone took 93.3
+minutes. The DWA logic nearly doubles every clocked run, and an event-driven stand-in of it saved no
+CPU (see Design failures). The DC benches are over half of the total and the two transfer runs the
+longest single runs. On a machine with 2 cores the same run would need about six hours, far over
+CI's limit of 120 minutes.

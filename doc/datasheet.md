@@ -132,8 +132,8 @@ below. A short average wanders even at a constant input, because the code follow
 
 ## Figures
 
-Every figure below comes from the whole sign-off of commit 3e3a17c (`.ci/run` on a clean clone,
-2026-12-20), with the DWA logic as kit cells in every clocked run; that run is named 3e3a17c in the
+Every figure below comes from the whole sign-off of commit 6f1df37 (`.ci/run` on a clean clone,
+2026-12-21), with the DWA logic as kit cells in every clocked run; that run is named 6f1df37 in the
 Run column. In the Source column, extracted means the transistor netlist with the first integrator
 from its extracted layout and every other block as schematic with junction areas and estimated wire
 loads; schematic means a block bench without the first integrator; model means the real-number
@@ -144,37 +144,50 @@ the row names.
 
 | Figure | Limit | Typical | Worst over corners | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| DC transfer at -70, -35, 0, +35, +70% FS, 40 MHz | 2% FS | 0.58% | typical only | extracted | 3e3a17c | met |
-| DC transfer at five levels, 20 MHz | 2% FS | 0.80% | typical only | extracted | 3e3a17c | met |
-| Loop-filter gain, 20 MHz at f against 40 MHz at 2f, fs/64 to fs/2 | 0.5 dB | 0.17 / 0.19 dB (-40 / 85 C) | 0.27 dB (ss, 85 C) | extracted | 3e3a17c | met |
-| Loop-filter phase, the same comparison | 3 deg | 0.89 / 0.99 deg (-40 / 85 C) | 1.01 deg (ff, 85 C) | extracted | 3e3a17c | met |
-| DC error at +-50% FS, 128-cycle average, 40 MHz | 2% FS | 0.45% | 0.67% (ss, ff) | extracted | 3e3a17c | met |
-| DC error at +-50% FS, 20 MHz | 2% FS | 0.67% | 0.67% (tt, ss) | extracted | 3e3a17c | met |
-| DC error with mismatch, 40 MHz, 5 samples at tt | 2% FS | 0.67 to 0.89% | | extracted | 3e3a17c | met |
-| DC error with mismatch, 20 MHz, 5 samples at tt | 2% FS | 0.67 to 1.34% | | extracted | 3e3a17c | met |
-| Integrator swing, 40 MHz | 1 V | 0.75 V | 0.78 V (ff) | extracted | 3e3a17c | met |
-| Integrator swing, 20 MHz | 1 V | 0.75 V | 0.78 V (ff) | extracted | 3e3a17c | met |
-| Op-amp 1 phase margin, 40 / 20 MHz | 50 deg | 67.0 / 64.3 deg (85 C) | 62.4 / 59.5 deg (ff, 85 C) | extracted | 3e3a17c | met |
-| Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.8 / 72.4 deg (85 C) | 68.0 / 66.5 deg (ff, 85 C) | extracted | 3e3a17c | met |
-| Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 deg (-40 C) | 50.9 deg (ff, 85 C) | extracted | 3e3a17c | met |
-| Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | schematic | 3e3a17c | met |
-| Wake-up, 40 MHz, zero input | 2 us | 1.53 / 1.53 us (-40 / 85 C) | 4.8 us (ss, 85 C) | extracted | 3e3a17c | not met at ss |
-| Wake-up, stretch | 1 us | 1.53 us | 4.8 us (ss, 85 C) | extracted | 3e3a17c | stretch not met |
-| Supply power, 40 MHz | 7 mW | 1.60 mW | typical only | extracted | 3e3a17c | met |
-| Supply power, 20 MHz | 5 mW | 0.98 mW | typical only | extracted | 3e3a17c | met |
-| Peak SNDR, 40 MHz, 5 mismatch samples at each corner | 58 dB | 57.4 to 60.5 dB | 56.2 dB (ss) | model | 3e3a17c | not met on 5 of 15 samples |
-| Peak SNDR, 20 MHz, the same | 58 dB | 58.2 to 62.6 dB | 58.0 dB (ss) | model | 3e3a17c | not met on 1 of 15 samples |
-| Peak SNDR without mismatch, 40 / 20 MHz | 58 dB | 60.5 / 61.6 dB | | model | 3e3a17c | met |
-| Model against extracted transistors, DC averages, 40 MHz | 1% FS | 0.18% | 0.22% (ff) | model and extracted | 3e3a17c | met |
-| Model against extracted transistors, DC averages, 20 MHz | 1% FS | 0.28% | 0.30% (ss) | model and extracted | 3e3a17c | met |
-| DWA logic bench around the model | 0 failures | 0 | no corners | model and RTL | 3e3a17c | met |
-| DWA reset test in Icarus | 0 unknown outputs | 0 | no corners | RTL and kit gates | 3e3a17c | met |
-| DWA flow: violations; setup and hold slack at ss and ff with a 5% derate | 0; 0 ns | 0; 3.73 ns; 0.24 ns | | routed logic | 3e3a17c | met |
-| Quantizer thresholds, no mismatch (own row) | 20 mV | 5 mV | 5 mV | schematic | 3e3a17c | met |
-| Quantizer decision time (own row) | 3 ns | 1.10 ns | 1.88 ns (ss) | schematic | 3e3a17c | met |
-| Full-scale matching, 30 samples at tt (own row) | 0.33% FS, one sigma | 0.44% | | schematic | 3e3a17c | not met |
-| DAC driver skew asymmetry (own row) | 100 ps | 10 ps | 32 ps (ss) | schematic | 3e3a17c | met |
-| Drawn first integrator: DRC, LVS, op-amp 1 margin | 50 deg | 63.0 / 68.1 deg (-40 / 85 C) | 62.0 deg (ss, -40 C) | extracted | 3e3a17c | met |
+| DC transfer at -70, -35, 0, +35, +70% FS, 40 MHz | 2% FS | 0.80% | typical only | extracted | 6f1df37 | met |
+| DC transfer at five levels, 20 MHz | 2% FS | 0.58% | typical only | extracted | 6f1df37 | met |
+| Loop-filter gain, 20 MHz at f against 40 MHz at 2f, fs/64 to fs/2 | 0.5 dB | 0.18 / 0.20 dB (-40 / 85 C) | 0.28 dB (ss, 85 C) | extracted | 6f1df37 | met |
+| Loop-filter phase, the same comparison | 3 deg | 1.00 / 1.09 deg (-40 / 85 C) | 1.11 deg (ff, 85 C) | extracted | 6f1df37 | met |
+| DC error at +-50% FS, 128-cycle average, 40 MHz | 2% FS | 0.45% | 0.45% (every corner) | extracted | 6f1df37 | met |
+| DC error at +-50% FS, 20 MHz | 2% FS | 0.22% | 0.45% (ff) | extracted | 6f1df37 | met |
+| DC error with mismatch, 40 MHz, 5 samples at tt | 2% FS | 0.45 to 1.12% |  | extracted | 6f1df37 | met |
+| DC error with mismatch, 20 MHz, 5 samples at tt | 2% FS | 0.22 to 1.12% |  | extracted | 6f1df37 | met |
+| Integrator swing, 40 MHz | 1 V | 0.75 V | 0.75 V (ff) | extracted | 6f1df37 | met |
+| Integrator swing, 20 MHz | 1 V | 0.74 V | 0.76 V (ss) | extracted | 6f1df37 | met |
+| Op-amp 1 phase margin, 40 / 20 MHz | 50 deg | 66.9 / 64.2 deg (85 C) | 62.2 / 59.4 deg (ff, 85 C) | extracted | 6f1df37 | met |
+| Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.0 / 71.7 deg (85 C) | 67.0 / 65.6 deg (ff, 85 C) | extracted | 6f1df37 | met |
+| Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 deg (-40 C) | 50.9 deg (ff, 85 C) | extracted | 6f1df37 | met |
+| Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | schematic | 6f1df37 | met |
+| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | 6f1df37 | missed at ss, pending |
+| Wake-up, stretch | 1 us | 1.4 us | 5.1 us (ss, 85 C) | extracted | 6f1df37 | stretch not met |
+| Idle margin of x2 at the deciding edges, zero input (own row) | 30 mV | 5.4 / 35.8 mV (-40 / 85 C) | -64 mV (ss, -40 C); under 30 mV in 4 of 6 runs | extracted | 6f1df37 | pending |
+| Supply power, 40 MHz | 7 mW | 1.61 mW | typical only | extracted | 6f1df37 | met |
+| Supply power, 20 MHz | 5 mW | 0.98 mW | typical only | extracted | 6f1df37 | met |
+| Peak SNDR, 40 MHz, 5 mismatch samples at each corner | 58 dB | 59.9 to 62.1 dB | 59.8 dB (ss, sample 4) | model | 6f1df37 | met on all 15 |
+| Peak SNDR, 20 MHz, the same | 58 dB | 59.5 to 61.9 dB | 59.5 dB (tt, sample 3) | model | 6f1df37 | met on all 15 |
+| Peak SNDR without mismatch, 40 / 20 MHz | 58 dB | 61.8 / 61.3 dB |  | model | 6f1df37 | met |
+| Model against extracted transistors, DC averages, 40 MHz | 1% FS | 0.22% | 0.27% (ss) | model and extracted | 6f1df37 | met |
+| Model against extracted transistors, DC averages, 20 MHz | 1% FS | 0.06% | 0.30% (ss) | model and extracted | 6f1df37 | met |
+| DWA logic bench around the model | 0 failures | 0 | no corners | model and RTL | 6f1df37 | met |
+| DWA reset test in Icarus | 0 unknown outputs | 0 | no corners | RTL and kit gates | 6f1df37 | met |
+| DWA flow: violations; setup and hold slack at ss and ff with a 5% derate | 0; 0 ns | 0; 3.73 ns; 0.24 ns | ss and ff timed | routed logic | 6f1df37 | met |
+| Quantizer thresholds, no mismatch (own row) | 20 mV | 0.50 mV | 1.04 mV (ss) | schematic | 6f1df37 | met |
+| Quantizer decision time on the logic's load (own row) | 3 ns | 1.18 ns | 1.96 ns (ss) | schematic | 6f1df37 | met |
+| Full-scale matching, 30 samples at tt (own row) | 0.33% FS, one sigma | 0.42% |  | schematic | 6f1df37 | pending |
+| DAC driver skew asymmetry (own row) | 100 ps | 10 ps | 32 ps (ss) | schematic | 6f1df37 | met |
+| Drawn first integrator: DRC, LVS, op-amp 1 margin | 50 deg | 62.9 / 68.0 deg (-40 / 85 C) | 61.9 deg (ss, -40 C) | extracted | 6f1df37 | met, SIGNOFF PASS |
+
+The peak SNDR of each model run is the peak of the mean power spectra of four noise seeds; the
+table gives it with the seeds' spread there (largest less smallest single-seed figure), in dB, from
+the same sign-off. The model lacks the comparators' input lag of 1.5 to 1.8 ns (pending list), so
+these figures are optimistic by an amount not yet measured.
+
+| Corner and sample | 40 MHz | Spread | 20 MHz | Spread |
+|---|---|---|---|---|
+| tt, no mismatch | 61.81 | 0.64 | 61.26 | 1.06 |
+| tt, samples 1 to 5 | 61.40, 61.58, 59.88, 60.34, 62.11 | 0.54 to 1.68 | 61.56, 60.93, 59.53, 59.90, 61.87 | 0.68 to 2.09 |
+| ss, samples 1 to 5 | 61.48, 61.11, 60.03, 59.81, 61.89 | 0.75 to 2.39 | 61.92, 60.85, 60.97, 59.93, 61.64 | 0.90 to 1.62 |
+| ff, samples 1 to 5 | 62.26, 61.26, 60.18, 60.53, 61.83 | 0.91 to 2.08 | 61.66, 62.02, 59.88, 60.43, 62.05 | 0.30 to 3.25 |
 
 On the nominal parameter file, which holds the design values and no corner, the model gives the
 figures below. They come from commit 9865527 (the SNDR line from commit 991f844), not from a
@@ -218,16 +231,16 @@ full-scale chain instead of estimates.
 | Term | 40 MHz | 20 MHz | Source |
 |---|---|---|---|
 | Op-amp 1 offset | 0.50 | 0.71 | architecture budget (estimate); no offset bench. The 20 MHz mode runs one op-amp cell. |
-| Reference terms: R_ref against 2 R_in, V-to-I offset, reference copy, DAC units' sum | 0.66 | 0.66 to 0.90 | fullscale bench, 30 samples at tt, 40 MHz: 0.44% of FS one sigma, half of it at +-50% FS (a40e22c, 9865527 and 3e3a17c). The 20 MHz chain was not sampled. 0.90 assumes that its DAC unit term (0.41% of FS one sigma in the bench's breakdown, the largest) grows by the square root of 2, because one half of each unit carries the current there. |
+| Reference terms: R_ref against 2 R_in, V-to-I offset, reference copy, DAC units' sum | 0.64 | 0.64 to 0.77 | fullscale bench, 30 samples at tt, 40 MHz: 0.42% of FS one sigma, half of it at +-50% FS (6f1df37). The 20 MHz chain was not sampled. 0.77 assumes that its DAC unit term (0.28% of FS one sigma in the bench's breakdown) grows by the square root of 2, because one half of each unit carries the current there. |
 | Common-mode return devices | 0 | 0 | design: push-pull units put the source-sink mismatch into common mode only |
 | DAC unit mismatch | about 0 | about 0 | DWA: every unit carries every code in turn, so unit mismatch averages out over 128 cycles; on the model, units spread by mismatch move the corrected averages by at most 0.005% FS against a bound of 0.039% (`make dwa-bench`, 1.9 s CPU) |
-| Random terms, root-sum-square | 0.83 | 0.97 to 1.15 | |
+| Random terms, root-sum-square | 0.81 | 0.96 to 1.05 | |
 | 128-cycle averaging residue | 0.8 | 0.8 | coefficient sweep, ff (architecture budget) |
 | Op-amp 1 finite gain (55 dB), systematic | 0.15 | 0.15 | model, nominal parameters (`make model-dc`) |
-| Total, against 2 | 1.78 | 1.92 to 2.10 | |
+| Total, against 2 | 1.76 | 1.91 to 2.00 | |
 
 The 20 MHz total depends on the one term that has not been sampled in that mode. The transistor
-runs with mismatch read 0.67 to 1.34% over five samples in the 20 MHz mode (3e3a17c), which is
+runs with mismatch read 0.22 to 1.12% over five samples in the 20 MHz mode (6f1df37), which is
 consistent with either end of the range. A full-scale run with 30 samples in the 20 MHz mode would
 settle it.
 
@@ -255,12 +268,12 @@ and WAKEUP_RUN for the transistor points. The generated Sources of the datasheet
 them, names the run or parameter file behind each one.
 
 The model's output spectrum at the peak SNDR in both modes (parameters from the typical corner's
-block runs in the sign-off of commit 3e3a17c, seed 1):
+block runs in the sign-off of commit 6f1df37, seed 1):
 
 ![Output spectra](plots/spectrum.png)
 
 The loop-filter responses of both modes from the input and from the DACs to x2, the 20 MHz mode at f
-over the 40 MHz mode at 2f (lf_ac bench at tt, 1.8 V, 85 C, sign-off of commit 3e3a17c):
+over the 40 MHz mode at 2f (lf_ac bench at tt, 1.8 V, 85 C, sign-off of commit 6f1df37):
 
 ![Loop-filter responses](plots/lf_response.png)
 

@@ -4,11 +4,11 @@
 
 | Plot | Source | Run or input | File read (SHA-256, first 12) |
 |---|---|---|---|
-| spectrum.png | model, build/runs/signoff-3e3a17c/model_tt.params (corner tt, sample 0) | seed 1, noise on; peak SNDR 40 MHz: 60.52 dB at -1 dBFS; 20 MHz: 61.64 dB at -1 dBFS | 4980c0b409d6 |
-| lf_response.png | lf_ac bench | build/runs/signoff-3e3a17c/lf_ac_tt_85 (tt, 1.8 v, 85 c) | 4bee7aeb8e5d |
-| dc_transfer.png | model, build/runs/signoff-3e3a17c/model_tt.params (corner tt, sample 0) | noise off, levels -70 to +70% FS in 5% steps | 4980c0b409d6 |
-| dc_transfer.png | xfer40 bench | build/runs/signoff-3e3a17c/xfer40_tt (tt, 1.8 v, 27 c) | 4a1737c06e24 |
-| dc_transfer.png | xfer20 bench | build/runs/signoff-3e3a17c/xfer20_tt (tt, 1.8 v, 27 c) | c946ed62801c |
-| wakeup.png | wakeup bench | build/runs/signoff-3e3a17c/wakeup_tt_85 (tt, 1.8 v, 85 c); settled at 1.175 us (32-cycle average alone) | d43d5f180798 |
+| spectrum.png | model, build/runs/signoff-6f1df37/model_tt.params (corner tt, sample 0) | seed 1, noise on; peak SNDR 40 MHz: 61.23 dB at -1 dBFS; 20 MHz: 61.13 dB at -1 dBFS | 525a02bc3aed |
+| lf_response.png | lf_ac bench | build/runs/signoff-6f1df37/lf_ac_tt_85 (tt, 1.8 v, 85 c) | fea7e161bada |
+| dc_transfer.png | model, build/runs/signoff-6f1df37/model_tt.params (corner tt, sample 0) | noise off, levels -70 to +70% FS in 5% steps | 525a02bc3aed |
+| dc_transfer.png | xfer40 bench | build/runs/signoff-6f1df37/xfer40_tt (tt, 1.8 v, 27 c) | 6ef1c6d73ff2 |
+| dc_transfer.png | xfer20 bench | build/runs/signoff-6f1df37/xfer20_tt (tt, 1.8 v, 27 c) | 7cf81bb65e3c |
+| wakeup.png | wakeup bench | build/runs/signoff-6f1df37/wakeup_tt_85 (tt, 1.8 v, 85 c); settled at 1.225 us (32-cycle average alone) | 55a553a279a3 |
 
-Model simulator CPU for this set: 35.1 s.
+Model simulator CPU for this set: 29.2 s.
