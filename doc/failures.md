@@ -432,6 +432,13 @@ the model lacks; with a 2 ns lag added to a scratch copy of the model on the par
 1, bursts rose from 12 to 54 to 89 in 1,916 cycles and x2 reached +-0.23 V. The cure belongs to the
 quantizer's front end (shorter arms' delay) and then to the compensation path's Rz.
 
+A third attempt came from the DAC side: standard-Vt source cells with start-up kicks on both DAC
+bias lines (see Full-scale matching at 0.63% of FS against 0.33%) bring one DAC1 unit's current
+within 1% 0.8 us after release at ss, -40 C, against 0.9 us before; on the old C1 bank that run read
+1.925 us there and 3.85 us at 85 C. With the new bank, the DAC change and the quantizer's repaired
+thresholds together, the sign-off of commit 6f1df37 reads 3.9 us (ss, -40 C) and 5.1 us (ss, 85 C),
+1.25 to 1.5 us at tt and ff, with idle margins of -64 and -55 mV at ss. The row stays pending.
+
 ## Block runs' range checks refused real figures
 
 In the sign-off of commit 9865527 two of the block runs' checks for a failed measurement refused
