@@ -24,7 +24,6 @@ WINDOWS = model_run.DC_TIMING
 TARGETS = {"high": 0.5, "low": -0.5}
 RUN_FIGURES = ["trim_code", "trim_rc_ns", "register_delay_ns", "x1_high_start", "x1_high_end",
                "x1_low_start", "x1_low_end"]
-TRIM_UNITS_AT_CODE_6 = 20  # C1's 62.8 fF units at code 6; each code adds one to 14
 
 
 class AgreementError(RuntimeError):
@@ -88,8 +87,8 @@ def transistor_readings(figures, values, mode, r_in_ratio=1.0):
     code = figures["trim_code"]
     if not 0.5 < r_in_ratio < 4:
         raise AgreementError(f"R_in ratio {r_in_ratio} of the mode against 40 MHz is out of range")
-    rc = (figures["trim_rc_ns"] * 1e-9 * (TRIM_UNITS_AT_CODE_6 - 6 + code) / TRIM_UNITS_AT_CODE_6
-          * r_in_ratio)
+    units = model_run.TRIM_FIXED_UNITS
+    rc = figures["trim_rc_ns"] * 1e-9 * (units + code) / (units + 6) * r_in_ratio
     readings = {}
     for name, (first, last) in WINDOWS[mode]["windows"].items():
         if last >= len(values):

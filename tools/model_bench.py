@@ -59,7 +59,7 @@ RANGES = {
 }
 
 # threshold search: successive approximation on every comparator at once, in mV; the bracket ends
-# 2 mV wide anywhere within the sum of the steps (+-126 mV) of the nominal threshold
+# 1 mV wide anywhere within the sum of the steps (+-127 mV) of the nominal threshold
 SEARCH_STEPS_MV = [64, 32, 16, 8, 4, 2, 1, 0]
 
 # inductance of the DC feedback across each integrating capacitor: a short at DC, open above 1 kHz

@@ -23,6 +23,9 @@ FULL_SCALE = 0.8
 TONE_BIN = 83            # coherent tone near a third of the band
 SETTLE = 320             # periods before the spectrum's record, start sequence included
 AMPLITUDES_DBFS = [-6.0, -3.0, -2.0, -1.5, -1.0, -0.5, 0.0]
+# C1 and C2 banks: fixed 62.8 fF units, and one more for each step of the trim code
+TRIM_FIXED_UNITS = 14
+
 # around the single-seed peak: spectra of four noise seeds averaged at each amplitude
 FINE_STEP_DB = 0.25
 FINE_REACH_DB = 0.5
@@ -128,9 +131,9 @@ def parse_parameters(path):
 
 
 def rc_over_period(parameters, mode, trim_code=None):
-    """R_in C1 / T in a mode at a trim code (C1 scales with its 14 + code units)."""
+    """R_in C1 / T in a mode at a trim code (C1 scales with its fixed units plus the code)."""
     code = parameters["trim_code"] if trim_code is None else trim_code
-    c1 = parameters["c1"] * (14 + code) / (14 + parameters["trim_code"])
+    c1 = parameters["c1"] * (TRIM_FIXED_UNITS + code) / (TRIM_FIXED_UNITS + parameters["trim_code"])
     return parameters[f"r_in_{mode}"] * c1 / MODES[mode][0]
 
 
@@ -252,24 +255,23 @@ def fine_amplitudes(coarse_peak_dbfs):
 
 def averaged_sweeps(executable, work, params, parameters, seed, coarse_peaks):
     """For each mode, (dBFS, SNDR of the mean spectrum, single-seed SNDRs) at each fine amplitude."""
-    runs = []
-    for mode, peak_dbfs in coarse_peaks.items():
-        for index, dbfs in enumerate(fine_amplitudes(peak_dbfs)):
-            for draw in range(FINE_SEEDS):
-                run = Run(f"fine{mode}_{index}_{draw}", mode, SETTLE + spectrum.SAMPLES,
-                          parameters["trim_code"], params,
-                          seed=seed + 1000 * int(mode) + 100 + 10 * index + draw,
-                          amplitude=FULL_SCALE * 10 ** (dbfs / 20))
-                run.dbfs = dbfs
-                runs.append(run)
-    run_all(executable, work, runs)
+    grids = {mode: fine_amplitudes(peak_dbfs) for mode, peak_dbfs in coarse_peaks.items()}
+    runs = {}
+    for mode, grid in grids.items():
+        for index, dbfs in enumerate(grid):
+            runs[mode, index] = [Run(f"fine{mode}_{index}_{draw}", mode, SETTLE + spectrum.SAMPLES,
+                                     parameters["trim_code"], params,
+                                     seed=seed + 1000 * int(mode) + 100 + 10 * index + draw,
+                                     amplitude=FULL_SCALE * 10 ** (dbfs / 20))
+                                 for draw in range(FINE_SEEDS)]
+    run_all(executable, work, [run for group in runs.values() for run in group])
 
     sweeps = {}
-    for mode in coarse_peaks:
+    for mode, grid in grids.items():
         period, band, _ = MODES[mode]
         sweeps[mode] = []
-        for dbfs in fine_amplitudes(coarse_peaks[mode]):
-            records = [fraction(run.codes) for run in runs if run.mode == mode and run.dbfs == dbfs]
+        for index, dbfs in enumerate(grid):
+            records = [fraction(run.codes) for run in runs[mode, index]]
             singles = [spectrum.sndr_db(record, 1.0 / period, band) for record in records]
             sweeps[mode].append((dbfs, spectrum.averaged_sndr_db(records, 1.0 / period, band), singles))
     return sweeps

@@ -36,7 +36,7 @@ def pick_code(readings, target):
     return min(sorted(readings), key=lambda code: abs(readings[code] - target))
 
 
-def direct_code(rc_factor, nominal_code=6, fixed_units=14):
+def direct_code(rc_factor, nominal_code=6, fixed_units=model_run.TRIM_FIXED_UNITS):
     """Code whose C1 R_in is nearest the nominal product at code 6 (the replica search)."""
     products = {code: rc_factor * (fixed_units + code) / (fixed_units + nominal_code) for code in CODES}
     return min(CODES, key=lambda code: abs(products[code] - 1.0))
