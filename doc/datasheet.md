@@ -93,7 +93,8 @@ d[6:0] is held low. After pd falls:
 
 The clock must run from the release of pd on. The wake-up figures below count from the release of
 pd at zero differential input to the last time a 32-cycle average lies more than 1% of FS from its
-final value. The plot under Plots shows the course.
+final value. With a DC input of +-50% of FS the settled code's 32-cycle averages leave the 1% band,
+so the wake-up row fails at tt as well. The plot under Plots shows the course.
 
 ## Trim calibration
 
@@ -158,7 +159,7 @@ the row names.
 | Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.0 / 71.7 deg (85 C) | 67.0 / 65.6 deg (ff, 85 C) | extracted | 6f1df37 | met |
 | Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 deg (-40 C) | 50.9 deg (ff, 85 C) | extracted | 6f1df37 | met |
 | Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | schematic | 6f1df37 | met |
-| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | 6f1df37 | missed at ss, pending |
+| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | 6f1df37 | missed at ss, and at tt with a DC input of +-50% of FS; pending |
 | Wake-up, stretch | 1 us | 1.4 us | 5.1 us (ss, 85 C) | extracted | 6f1df37 | stretch not met |
 | Idle margin of x2 at the deciding edges, zero input (own row) | 30 mV | 5.4 / 35.8 mV (-40 / 85 C) | -64 mV (ss, -40 C); under 30 mV in 4 of 6 runs | extracted | 6f1df37 | pending |
 | Supply power, 40 MHz | 7 mW | 1.61 mW | typical only | extracted | 6f1df37 | met |
@@ -230,19 +231,17 @@ full-scale chain instead of estimates.
 
 | Term | 40 MHz | 20 MHz | Source |
 |---|---|---|---|
-| Op-amp 1 offset | 0.50 | 0.71 | architecture budget (estimate); no offset bench. The 20 MHz mode runs one op-amp cell. |
+| Op-amp 1 offset | 0.50 | 0.71 | estimate; not measured |
 | Reference terms: R_ref against 2 R_in, V-to-I offset, reference copy, DAC units' sum | 0.64 | 0.64 to 0.77 | fullscale bench, 30 samples at tt, 40 MHz: 0.42% of FS one sigma, half of it at +-50% FS (6f1df37). The 20 MHz chain was not sampled. 0.77 assumes that its DAC unit term (0.28% of FS one sigma in the bench's breakdown) grows by the square root of 2, because one half of each unit carries the current there. |
 | Common-mode return devices | 0 | 0 | design: push-pull units put the source-sink mismatch into common mode only |
 | DAC unit mismatch | about 0 | about 0 | DWA: every unit carries every code in turn, so unit mismatch averages out over 128 cycles; on the model, units spread by mismatch move the corrected averages by at most 0.005% FS against a bound of 0.039% (`make dwa-bench`, 1.9 s CPU) |
-| Random terms, root-sum-square | 0.81 | 0.96 to 1.05 | |
+| Random terms, root-sum-square | not given | not given | holds the op-amp 1 offset estimate |
 | 128-cycle averaging residue | 0.8 | 0.8 | coefficient sweep, ff (architecture budget) |
 | Op-amp 1 finite gain (55 dB), systematic | 0.15 | 0.15 | model, nominal parameters (`make model-dc`) |
-| Total, against 2 | 1.76 | 1.91 to 2.00 | |
+| Total, against 2 | not given | not given | holds the op-amp 1 offset estimate |
 
-The 20 MHz total depends on the one term that has not been sampled in that mode. The transistor
-runs with mismatch read 0.22 to 1.12% over five samples in the 20 MHz mode (6f1df37), which is
-consistent with either end of the range. A full-scale run with 30 samples in the 20 MHz mode would
-settle it.
+The op-amp 1 offset term is an estimate that has not been measured, so the budget shows no
+three-sigma total.
 
 ## 32-cycle wander
 
@@ -258,8 +257,8 @@ occasional slips.
 | 40 MHz | 0.95 | 1.00, 1.00 | 1.06, 0.95 | 1.06, 1.06 | 0.95, 1.00 | 0.95, 1.00 | 1.12, 1.06 |
 | 20 MHz | 0.95 | 1.00, 1.00 | 1.06, 1.06 | 1.06, 1.06 | 0.95, 0.95 | 1.00, 1.00 | 1.12, 1.12 |
 
-A system that reads the input from 32 cycles must therefore allow about 1.1% of FS of wander on top
-of the DC error; a 128-cycle average brings it down to the residue in the budget above.
+A system that reads the input from 32 cycles must therefore allow more than 1% of FS of wander on
+top of the DC error; a 128-cycle average brings it down to the residue in the budget above.
 
 ## Plots
 
