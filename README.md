@@ -60,7 +60,7 @@ resistors and capacitors, ff 1.98 V with low ones. Rows that ask for both temper
 | Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.0 / 71.7 deg (85 C) | 67.0 / 65.6 deg (ff, 85 C) | extracted | met |
 | Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 deg (-40 C) | 50.9 deg (ff, 85 C) | extracted | met |
 | Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | schematic | met |
-| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | missed at ss, and at tt with a DC input of +-50% of FS; pending |
+| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | missed at ss, and at tt and ff with a DC input of +-50% of FS; pending |
 | Wake-up, stretch | 1 us | 1.4 us | 5.1 us (ss, 85 C) | extracted | stretch not met |
 | Idle margin of x2 at zero input (own row) | 30 mV | 5.4 / 35.8 mV (-40 / 85 C) | -64 mV (ss, -40 C); under 30 mV in 4 of 6 runs | extracted | pending |
 | Supply power, 40 MHz | 7 mW | 1.61 mW | typical only | extracted | met |
@@ -90,11 +90,11 @@ the datasheet gives each figure with its seeds' spread. The model still lacks th
 lag of 1.5 to 1.8 ns, so these figures are optimistic by an amount not yet measured (pending list).
 
 Three rows stay open. The wake-up at ss reads 3.9 us (-40 C) and 5.1 us (85 C). The wakeup bench
-runs at zero input only, where tt meets the row; with a DC input of +-50% of FS the settled code's
-32-cycle averages leave the 1% band, so the row fails at tt as well. Its final value is now
-corrected for x1's change across its record, the trim reaches 1.43 of the nominal RC product and the
-DAC's bias lines settle within 0.8 us, but bursts of codes 2 and 5 in the idle record keep moving
-single 32-cycle averages by two code units: x2 at the deciding edges reaches past the +-0.2 V
+runs at zero input only, where tt and ff meet the row; with a DC input of +-50% of FS the settled
+code's 32-cycle averages leave the 1% band, so the row fails at tt and ff as well. Its final value
+is now corrected for x1's change across its record, the trim reaches 1.43 of the nominal RC product
+and the DAC's bias lines settle within 0.8 us, but bursts of codes 2 and 5 in the idle record keep
+moving single 32-cycle averages by two code units: x2 at the deciding edges reaches past the +-0.2 V
 thresholds at ss (idle margin -64 mV, own row), and the comparators' input lag adds an excess loop
 delay that the compensation path was not sized for. The full-scale matching of the own row reads
 0.42% against 0.33%, after standard-Vt DAC sources took the units term from 0.41 to 0.28%; the bias

@@ -94,7 +94,7 @@ d[6:0] is held low. After pd falls:
 The clock must run from the release of pd on. The wake-up figures below count from the release of
 pd at zero differential input to the last time a 32-cycle average lies more than 1% of FS from its
 final value. With a DC input of +-50% of FS the settled code's 32-cycle averages leave the 1% band,
-so the wake-up row fails at tt as well. The plot under Plots shows the course.
+so the wake-up row fails at tt and ff as well. The plot under Plots shows the course.
 
 ## Trim calibration
 
@@ -159,7 +159,7 @@ the row names.
 | Op-amp 2 phase margin, 40 / 20 MHz | 50 deg | 73.0 / 71.7 deg (85 C) | 67.0 / 65.6 deg (ff, 85 C) | extracted | 6f1df37 | met |
 | Other loops (common-mode, bias V-to-I) | 45 deg | 53.6 deg (-40 C) | 50.9 deg (ff, 85 C) | extracted | 6f1df37 | met |
 | Bias start-up | 1 us | 0.59 / 0.43 us (-40 / 85 C) | 0.82 us (ss, -40 C) | schematic | 6f1df37 | met |
-| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | 6f1df37 | missed at ss, and at tt with a DC input of +-50% of FS; pending |
+| Wake-up, 40 MHz, zero input | 2 us | 1.5 / 1.4 us (-40 / 85 C) | 5.1 us (ss, 85 C); 3.9 us (ss, -40 C) | extracted | 6f1df37 | missed at ss, and at tt and ff with a DC input of +-50% of FS; pending |
 | Wake-up, stretch | 1 us | 1.4 us | 5.1 us (ss, 85 C) | extracted | 6f1df37 | stretch not met |
 | Idle margin of x2 at the deciding edges, zero input (own row) | 30 mV | 5.4 / 35.8 mV (-40 / 85 C) | -64 mV (ss, -40 C); under 30 mV in 4 of 6 runs | extracted | 6f1df37 | pending |
 | Supply power, 40 MHz | 7 mW | 1.61 mW | typical only | extracted | 6f1df37 | met |

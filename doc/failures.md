@@ -439,13 +439,12 @@ within 1% 0.8 us after release at ss, -40 C, against 0.9 us before; on the old C
 thresholds together, the sign-off of commit 6f1df37 reads 3.9 us (ss, -40 C) and 5.1 us (ss, 85 C),
 1.25 to 1.5 us at tt and ff, with idle margins of -64 and -55 mV at ss. The row stays pending.
 
-## Wake-up at tt with a DC input
+## Wake-up at tt and ff with a DC input
 
-The wakeup bench runs at zero input only, so the sign-off showed the row met at tt. With a DC input
-of +-50% of FS at tt the loop settles in time, but bursts in the settled code move single 32-cycle
-averages more than 1% of FS from the final value, so the row fails there as well. The cause is the
-one above, bursts that no faster settling removes. Only the documents changed; the row stays
-pending.
+The wakeup bench runs at zero input only, so the sign-off showed the row met at tt and ff. With a DC
+input of +-50% of FS at tt and ff, bursts in the settled code move single 32-cycle averages more
+than 1% of FS from the final value, so the row fails at both. The cause is the one above,
+bursts that no faster settling removes. Only the documents changed; the row stays pending.
 
 ## Block runs' range checks refused real figures
 
