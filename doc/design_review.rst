@@ -5,7 +5,7 @@ The plan was reviewed before circuit work by reviewers who had only the requirem
 They worked concrete cases through it by hand and with a small sampled-data loop model, and no
 circuit was simulated at that stage. A second review of the plan added the cases S1 to S4, and the review of the first cut (every block
 as transistors, working at typical) added C1 to C14; the model and the logic's runs added M1 and M2,
-and the review of the landed design (model, logic and drawn first integrator) added D1 to D13.
+and the review of the landed design (model, logic and drawn first integrator) added D1 to D12.
 The table keeps each finding, its fix and the bench or run that covers it. The status column gives
 the state in the whole sign-off of 2026-12-21 (commit 6f1df37), which had the model, the DWA
 logic and the repairs of D1 to D9; rows that ran only in an earlier sign-off say so.
@@ -386,15 +386,8 @@ logic and the repairs of D1 to D9; rows that ran only in an earlier sign-off say
      - README, Datasheet
      - mended: every figure in both comes from the sign-off of 6f1df37
    * - D12
-     - The documents claimed the wake-up at tt for any input, though the bench runs at zero input
-       only, and a three-sigma DC error total that rests on an unmeasured op-amp 1 offset.
-     - medium
-     - Documents corrected.
-     - wakeup, zero input
-     - pending (wakeup)
-   * - D13
-     - The documents still implied the wake-up met at ff with a DC input, though the bench runs at
-       zero input only.
+     - The documents claimed the wake-up at tt and ff for any input, though the bench runs at zero
+       input only, and a three-sigma DC error total that rests on an unmeasured op-amp 1 offset.
      - medium
      - Documents corrected.
      - wakeup, zero input

@@ -443,8 +443,8 @@ thresholds together, the sign-off of commit 6f1df37 reads 3.9 us (ss, -40 C) and
 
 The wakeup bench runs at zero input only, so the sign-off showed the row met at tt and ff. With a DC
 input of +-50% of FS at tt and ff, bursts in the settled code move single 32-cycle averages more
-than 1% of FS from the final value, so the row fails at both. The cause is the one above,
-bursts that no faster settling removes. Only the documents changed; the row stays pending.
+than 1% of FS from the final value, so the row fails at both. The cause is the one above, bursts
+that no faster settling removes. Only the documents changed; the row stays pending.
 
 ## Block runs' range checks refused real figures
 
